@@ -5,17 +5,27 @@
 #   make test         the tests alone
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/visbgr.toml
 BENCH  ?= dc
 CORNER ?= tt
 
-.PHONY: all check test signoff sim
+.PHONY: all check test signoff sim layout devices
 
 all:
 	signoff sim $(CONFIG) dc --corner tt
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+devices:
+	mkdir -p build/layout/dev
+	cd build/layout/dev && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/devices.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -c '^wrote ' build/layout/dev/magic.log | sed 's/^/device cells written: /'
+
+layout: devices
+	$(KLAYOUT_PYTHON) layout/bgr_core.py core
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,142 @@
+# bgr_core layout
+import os
+import sys
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+DEV = os.path.join(ROOT, "build", "layout", "dev")
+GDS = os.path.join(ROOT, "build", "gds")
+
+ly = db.Layout()
+ly.dbu = 0.001
+
+# layers (GDS layer, datatype)
+LI = ly.layer(67, 20)
+MCON = ly.layer(67, 44)
+M1 = ly.layer(68, 20)
+VIA1 = ly.layer(68, 44)
+M2 = ly.layer(69, 20)
+VIA2 = ly.layer(69, 44)
+M3 = ly.layer(70, 20)
+VIA3 = ly.layer(70, 44)
+M4 = ly.layer(71, 20)
+PIN = {M1: (ly.layer(68, 16), ly.layer(68, 5)),
+       M2: (ly.layer(69, 16), ly.layer(69, 5)),
+       M3: (ly.layer(70, 16), ly.layer(70, 5)),
+       M4: (ly.layer(71, 16), ly.layer(71, 5))}
+
+
+# geometry helpers, all in um
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via12(cell, x, y):
+    # via1 0.15 (via.1a), met1 0.32 pad (m1 enclosure), met2 0.32 pad (m2.4_a)
+    square(cell, M1, x, y, 0.32)
+    square(cell, VIA1, x, y, 0.15)
+    square(cell, M2, x, y, 0.32)
+
+
+def via23(cell, x, y):
+    # via2 0.2 (via2.1a), met2 0.4 and met3 0.4 pads (enclosures 0.085 / 0.065 incl. ends)
+    square(cell, M2, x, y, 0.4)
+    square(cell, VIA2, x, y, 0.2)
+    square(cell, M3, x, y, 0.4)
+
+
+def via34(cell, x, y):
+    # via3 0.2 (via3.1), met3 0.4 and met4 0.4 pads
+    square(cell, M3, x, y, 0.4)
+    square(cell, VIA3, x, y, 0.2)
+    square(cell, M4, x, y, 0.4)
+
+
+def licon_m1(cell, x, y):
+    # mcon 0.17 on li, met1 pad 0.29 x 0.35 (ct.4, m1.4a)
+    square(cell, MCON, x, y, 0.17)
+    box(cell, M1, x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+
+
+def label(cell, layer, net, x1, y1, x2, y2):
+    """Pin box and text on a metal, for a port of the top cell."""
+    pin, text = PIN[layer]
+    box(cell, layer, x1, y1, x2, y2)
+    box(cell, pin, x1, y1, x2, y2)
+    cell.shapes(text).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+# device cells
+_devices = {}
+
+
+def device(name):
+    """The generated device cell build/layout/dev/NAME.gds, read once."""
+    if name not in _devices:
+        path = os.path.join(DEV, name + ".gds")
+        if not os.path.exists(path):
+            sys.exit(f"bgr_core layout: missing device cell {path} (run make layout)")
+        ly.read(path)
+        _devices[name] = ly.cell(name)
+    return _devices[name]
+
+
+def place(cell, name, x, y, rot=0, mirror=False):
+    """Place device NAME with its bounding box's lower left at (x, y); return the
+    transformation (device coordinates to cell coordinates) and the placed box."""
+    dev = device(name)
+    t = db.DCplxTrans(1, rot, mirror, 0, 0)
+    bb = dev.dbbox().transformed(t)
+    t = db.DCplxTrans(1, rot, mirror, x - bb.left, y - bb.bottom)
+    cell.insert(db.DCellInstArray(dev.cell_index(), t))
+    return t, dev.dbbox().transformed(t)
+
+
+# structures
+# Each draws one block of bgr_core into a cell named as its subcircuit and returns
+# (cell, pins): pins maps each port net to [(metal layer, DBox), ...], the places where the
+# top cell may wire to it. Drawn alone, the first place of each port is labelled.
+def draw_pnp():
+    raise NotImplementedError("draw_pnp")
+
+
+def draw_res():
+    raise NotImplementedError("draw_res")
+
+
+def draw_mirror():
+    raise NotImplementedError("draw_mirror")
+
+
+def draw_amp():
+    raise NotImplementedError("draw_amp")
+
+
+def draw_core():
+    raise NotImplementedError("draw_core")
+
+
+BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "amp": draw_amp,
+          "core": draw_core}
+
+if __name__ == "__main__":
+    # make one block alone (its ports labelled) or the whole core
+    block = sys.argv[1] if len(sys.argv) > 1 else "core"
+    if block not in BLOCKS:
+        sys.exit(f"bgr_core layout: unknown block {block!r}; one of {', '.join(BLOCKS)}")
+    print(f"bgr_core layout: drawing {block}")
+    top, pins = BLOCKS[block]()
+    if block != "core":
+        for net, shapes in pins.items():
+            layer, b = shapes[0]
+            label(top, layer, net, b.left, b.bottom, b.right, b.top)
+    os.makedirs(GDS, exist_ok=True)
+    out = os.path.join(GDS, top.name + ".gds")
+    top.write(out)
+    print(f"bgr_core layout: wrote {out}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

@@ -1,0 +1,26 @@
+# bgr_core device cells
+# Each device is drawn by Magic's own sky130 generator into a named cell and written as
+# GDS in the current folder. _draw is called directly: gencell adds random suffixes.
+proc mk {cell dev params} {
+    load $cell -silent
+    box 0 0 0 0
+    sky130::${dev}_draw [dict merge [sky130::${dev}_defaults] $params]
+    select clear
+    save $cell
+    gds write $cell.gds
+    puts "wrote $cell.gds"
+}
+
+# pnp array
+mk dev_pnp sky130_fd_pr__pnp_05v5_W3p40L3p40 {}
+
+# resistor units and partial pieces
+mk dev_res44 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 44}
+
+# mirror
+mk dev_p4l20 sky130_fd_pr__pfet_01v8_lvt {w 4 l 20 nf 1 viagb 100}
+
+# capacitors
+mk dev_mim44 sky130_fd_pr__cap_mim_m3_1 {w 44 l 44}
+
+quit -noprompt
