@@ -103,7 +103,80 @@ def place(cell, name, x, y, rot=0, mirror=False):
 # (cell, pins): pins maps each port net to [(metal layer, DBox), ...], the places where the
 # top cell may wire to it. Drawn alone, the first place of each port is labelled.
 def draw_pnp():
-    raise NotImplementedError("draw_pnp")
+    cell = ly.create_cell("bgr_pnp")
+    n = 5
+    size = 6.7          # dev_pnp outline
+    pitch = size + 0.4  # psd.2 spacing 0.38 and difftap.3 0.27 between the units' p+ rings
+    edge = 1.0          # vss rail beyond the outer units
+    span = edge + (n - 1) * pitch + size + edge
+    origin = [edge + k * pitch for k in range(n)]
+    centre = [x + size / 2 for x in origin]
+    wire2 = 0.5  # m2.1 width 0.14
+    wire3 = 0.5  # m3.1 width 0.3
+
+    # place units, Q1 in the middle, Q2 around it, dummies outside
+    for i in range(n):
+        for j in range(n):
+            place(cell, "dev_pnp", origin[i], origin[j])
+            x0, y0 = origin[i], origin[j]
+
+            # contact base and collector rings (ct.2 spacing 0.19)
+            for t in (1.85, 2.6, 3.35, 4.1, 4.85):
+                for d in (0.38, 1.125, size - 1.125, size - 0.38):
+                    square(cell, MCON, x0 + t, y0 + d, 0.17)
+                    square(cell, MCON, x0 + d, y0 + t, 0.17)
+
+            # tie dummy emitter to the rings
+            if not (1 <= i <= 3 and 1 <= j <= 3):
+                box(cell, M1, x0 + 1.0, y0 + 1.0, x0 + size - 1.0, y0 + size - 1.0)
+            else:
+                via12(cell, centre[i], centre[j])
+
+    # draw vss met1 streets over base and collector rings
+    # Each street stops 1.30 into a unit, 0.525 from its emitter (m1.2 spacing 0.14).
+    cuts = [0.0] + [x + size - 1.30 for x in origin]
+    ends = [x + 1.30 for x in origin] + [span]
+    for a, b in zip(cuts, ends):
+        box(cell, M1, 0, a, span, b)
+        box(cell, M1, a, 0, b, span)
+
+    # draw vss met2 rails at the block edge (via.2 spacing 0.17)
+    rail = 1.0
+    for a, b in ((0, rail), (span - rail, span)):
+        box(cell, M2, a, 0, b, span)
+        box(cell, M2, 0, a, span, b)
+        stops = [rail / 2 + k for k in range(int(span - 2 * rail) + 1)] + [span - rail / 2]
+        for s in stops:
+            via12(cell, (a + b) / 2, s)
+            via12(cell, s, (a + b) / 2)
+
+    # join Q2 emitters in a met2 ring
+    lo, hi = centre[1] - wire2 / 2, centre[3] + wire2 / 2
+    box(cell, M2, lo, lo, hi, lo + wire2)
+    box(cell, M2, lo, hi - wire2, hi, hi)
+    box(cell, M2, lo, lo, lo + wire2, hi)
+    box(cell, M2, hi - wire2, lo, hi, hi)
+
+    # run ne (columns 1, 3) and na (column 2) on met3 across the block
+    for i in (1, 2, 3):
+        x = centre[i]
+        box(cell, M3, x - wire3 / 2, 0, x + wire3 / 2, span)
+        rows = (2,) if i == 2 else (1, 2, 3)
+        for j in rows:
+            via23(cell, x, centre[j])
+
+    def end(x, top):
+        y = span - 0.5 if top else 0.0
+        return (M3, db.DBox(x - wire3 / 2, y, x + wire3 / 2, y + 0.5))
+
+    pins = {
+        "vss": [(M2, db.DBox(0, 0, rail, span)), (M2, db.DBox(span - rail, 0, span, span)),
+                (M2, db.DBox(0, 0, span, rail)), (M2, db.DBox(0, span - rail, span, span))],
+        "na": [end(centre[2], True), end(centre[2], False)],
+        "ne": [end(centre[1], True), end(centre[3], True),
+               end(centre[1], False), end(centre[3], False)],
+    }
+    return cell, pins
 
 
 def draw_res():
