@@ -98,6 +98,34 @@ def place(cell, name, x, y, rot=0, mirror=False):
     return t, dev.dbbox().transformed(t)
 
 
+def mos_pins(name, t):
+    """Met1 of generated MOS device NAME placed by t, in cell coordinates: "sd" the source
+    and drain strips in order along the row, "gate" the poly contact strips, "ring" the guard
+    ring's met1."""
+    dev = device(name)
+
+    # sort met1 by what lies under it: tap, diffusion, poly
+    metal = db.Region(dev.begin_shapes_rec(M1)).merged()
+    tap = db.Region(dev.begin_shapes_rec(ly.layer(65, 44)))
+    diff = db.Region(dev.begin_shapes_rec(ly.layer(65, 20)))
+    poly = db.Region(dev.begin_shapes_rec(ly.layer(66, 20)))
+    pins = {"sd": [], "gate": [], "ring": []}
+    for polygon in metal.each():
+        piece = db.Region(polygon)
+        if not piece.interacting(tap).is_empty():
+            kind = "ring"
+        elif not piece.interacting(diff).is_empty():
+            kind = "sd"
+        elif not piece.interacting(poly).is_empty():
+            kind = "gate"
+        else:
+            continue
+        pins[kind].append(polygon.bbox().to_dtype(ly.dbu).transformed(t))
+    for kind in pins:
+        pins[kind].sort(key=lambda b: (round(b.center().x, 3), round(b.center().y, 3)))
+    return pins
+
+
 # structures
 # Each draws one block of bgr_core into a cell named as its subcircuit and returns
 # (cell, pins): pins maps each port net to [(metal layer, DBox), ...], the places where the
@@ -111,7 +139,87 @@ def draw_res():
 
 
 def draw_mirror():
-    raise NotImplementedError("draw_mirror")
+    cell = ly.create_cell("bgr_mirror")
+
+    # string order bottom to top: M1 on na, M2 on nb, M3 on vref, each centred on pair 5
+    order = ["na", "nb", "vref", "vref", "na", "nb", "nb", "vref", "na"]
+    rows = ["dummy"] + [(net, half) for net in order for half in (1, 2)] + ["dummy"]
+
+    # Stack the devices a prBoundary apart so that neighbours share one ring and one well.
+    # A gap can't work: nsdm would need 0.38 (nsd.2), the n-wells 1.27 (nwell.2a).
+    pitch = 5.66
+    width = 0.4  # rails and pg run, m2.1 0.14
+    space = 0.4  # m2.2 0.14
+    pad = 0.32  # met1 stubs as wide as the via1 pad, via.5a
+
+    # column of 20 devices, dummies at both ends
+    devices = []
+    for k, row in enumerate(rows):
+        t, bb = place(cell, "dev_p4l20", 0, k * pitch)
+        devices.append((row, mos_pins("dev_p4l20", t), bb))
+    column = devices[0][2] + devices[-1][2]
+    middle = column.center().x
+    bottom, top = column.bottom, column.top
+
+    # rails left of the column, vdd nearest so the ring stubs cross no other rail
+    rails = {"vdd": column.left - 0.62}
+    for net in ("na", "nb", "vref"):
+        rails[net] = min(rails.values()) - width - space
+
+    def stub(net, x, y):
+        # run met1 from x to the rail, via1 there
+        box(cell, M1, rails[net], y - pad / 2, x, y + pad / 2)
+        via12(cell, rails[net], y)
+
+    for row, pins, bb in devices:
+        left_sd, right_sd = pins["sd"]
+        ring = pins["ring"][0]
+        y = left_sd.center().y
+
+        # ring to vdd
+        box(cell, M1, rails["vdd"], ring.bottom, ring.left + 0.2, ring.top)
+        via12(cell, rails["vdd"], ring.center().y)
+
+        if row == "dummy":
+            # tie the gate strip beside the ring to the ring
+            gate = min(pins["gate"], key=lambda b: abs(b.center().y - ring.center().y))
+            box(cell, M1, gate.left, ring.bottom, gate.right, gate.top)
+            stub("vdd", left_sd.right, y)
+
+            # loop the right strip round the device end to the ring, 0.3 wide (m1.1 0.14)
+            xe = bb.right + 0.3
+            box(cell, M1, right_sd.left, y - pad / 2, xe, y + pad / 2)
+            box(cell, M1, xe - 0.3, ring.bottom, xe, y + pad / 2)
+            box(cell, M1, ring.right - 0.2, ring.bottom, xe, ring.top)
+            continue
+
+        net, half = row
+        stub("vdd" if half == 1 else net, left_sd.right, y)
+
+        # gate onto the pg run, top strip (0.235 from the next ring's met1, m1.2 0.14)
+        gate = max(pins["gate"], key=lambda b: b.center().y)
+        via12(cell, middle, gate.center().y)
+
+        # join the string middle, right strips of the pair
+        x = right_sd.center().x
+        via12(cell, x, y)
+        if half == 2:
+            box(cell, M2, x - pad / 2, y - pitch, x + pad / 2, y)
+
+    # pg run and rails, edge to edge
+    box(cell, M2, middle - width / 2, bottom, middle + width / 2, top)
+    for x in rails.values():
+        box(cell, M2, x - width / 2, bottom, x + width / 2, top)
+
+    # ports at both ends of each run
+    pins = {}
+    for net, x in [("vdd", rails["vdd"]), ("pg", middle), ("na", rails["na"]),
+                   ("nb", rails["nb"]), ("vref", rails["vref"])]:
+        pins[net] = [(M2, db.DBox(x - width / 2, top - 1.0, x + width / 2, top)),
+                     (M2, db.DBox(x - width / 2, bottom, x + width / 2, bottom + 1.0))]
+    size = cell.dbbox()
+    print(f"bgr_mirror: {len(devices)} devices, {size.width():.2f} x {size.height():.2f} um")
+    return cell, pins
 
 
 def draw_amp():
