@@ -106,8 +106,241 @@ def draw_pnp():
     raise NotImplementedError("draw_pnp")
 
 
+# resistor array
+R1_UNITS = 24
+R1_TOP_UNITS = 8
+R0_UNITS = 2
+R0_PARTIAL_LENGTH = 13.5
+R2_UNITS = 11
+R2_PARTIAL_LENGTH = 26.6
+
+
 def draw_res():
-    raise NotImplementedError("draw_res")
+    cell = ly.create_cell("bgr_res")
+    unit = device("dev_res44")
+    height = unit.dbbox().height()
+
+    # partial pieces, named by length as devices.tcl names them
+    r0_partial = f"dev_res{R0_PARTIAL_LENGTH:g}".replace(".", "p")
+    r2_partial = f"dev_res{R2_PARTIAL_LENGTH:g}".replace(".", "p")
+
+    # set out the grid
+    pitch = 2.62                 # psd.2 psdm spacing 0.38 between units
+    row_gap = 4.0                # two track pairs between the rows
+    row_bottom = [7.5, 7.5 + height + row_gap]     # bus and bottom tracks below row 0
+    a_offset, b_offset = 0.7, 1.5    # met1 and met2 track centres from the row edge
+    half = 0.2                   # tracks 0.4 wide, m1.2 / m2.2 spacing 0.14
+    pad_half = 0.295             # end pad half width
+    line_half = 0.2              # met3 drops 0.4 wide, m3.2 spacing 0.3
+    bus = {"vss": 4.9, "tb": 3.9, "nb": 2.9, "ta": 1.9, "na": 0.9}   # met2 bars, m2.2 0.14
+    r2_per_row = (R2_UNITS + 1) // 2
+    r1_per_row = R1_UNITS // 2
+    r1_first = 1 + r2_per_row
+    r0_first = r1_first + R1_UNITS
+
+    def snap(v):
+        # x.1b 5 nm grid
+        return round(v / 0.005) * 0.005
+
+    def col_x(col):
+        return col * pitch + 1.12
+
+    def track(row, side, style):
+        offset = a_offset if style == "A" else b_offset
+        if side == "top":
+            return row_bottom[row] + height + offset
+        return row_bottom[row] - offset
+
+    # place every piece
+    pieces = {}
+
+    def put(name, dev, col, row, align="bottom"):
+        h = device(dev).dbbox().height()
+        y = row_bottom[row] if align == "bottom" else row_bottom[row] + height - h
+        t, _ = place(cell, dev, col * pitch, y)
+        pads = sorted((s.dbbox().transformed(t) for s in device(dev).shapes(M1).each()),
+                      key=lambda b: b.bottom)
+        pieces[name] = {"x": col_x(col), "row": row, "bottom": pads[0], "top": pads[1]}
+
+    for k in range(1, R1_UNITS + 1):
+        row, i = divmod(k - 1, r1_per_row)
+        a_col = r1_first + 2 * i if row == 0 else r0_first - 1 - 2 * i
+        b_col = a_col + 1 if row == 0 else a_col - 1
+        put(f"a{k}", "dev_res44", a_col, row)
+        put(f"b{k}", "dev_res44", b_col, row)
+    r2_cols = [(c, 0) for c in range(1, r2_per_row + 1)] + \
+              [(c, 1) for c in range(r2_per_row, 0, -1)]
+    for k in range(1, R2_UNITS + 1):
+        put(f"r2_{k}", "dev_res44", *r2_cols[k - 1])
+    put("r2_p", r2_partial, *r2_cols[R2_UNITS], align="top")
+    for k in range(1, R0_UNITS + 1):
+        put(f"r0_{k}", "dev_res44", r0_first + k - 1, 0)
+    put("r0_p", r0_partial, r0_first, 1)
+    dummies = [(0, 0), (0, 1), (r0_first + R0_UNITS, 0), (r0_first + 1, 1)]
+    for n, (col, row) in enumerate(dummies):
+        put(f"d{n}", "dev_res44", col, row)
+
+    # collect pins and bus taps
+    pins = {net: [] for net in ("vss", "na", "ta", "nb", "tb", "ne", "vref")}
+    bar_x = {net: [] for net in bus}
+
+    def via_y(piece, side):
+        # via1 0.3 um inside the pad's outer end
+        pad = piece[side]
+        return pad.top - 0.3 if side == "top" else pad.bottom + 0.3
+
+    def leg(piece, side, y, style):
+        x = piece["x"]
+        if style == "A":
+            pad = piece[side]
+            box(cell, M1, x - pad_half, pad.bottom if side == "top" else pad.top, x + pad_half, y)
+        else:
+            yv = via_y(piece, side)
+            via12(cell, x, yv)
+            box(cell, M2, x - 0.16, yv, x + 0.16, y)
+
+    def link(p, p_side, q, q_side, y, style):
+        layer = M1 if style == "A" else M2
+        leg(p, p_side, y, style)
+        leg(q, q_side, y, style)
+        x1, x2 = sorted((p["x"], q["x"]))
+        box(cell, layer, x1 - pad_half, y - half, x2 + pad_half, y + half)
+
+    def drop(net, x, y, style):
+        # via stack from the track up to met3, met3 down to the block's bottom edge
+        if style == "A":
+            via12(cell, x, y)
+        via23(cell, x, y)
+        box(cell, M3, x - line_half, 0, x + line_half, y)
+        if net in bus:
+            via23(cell, x, bus[net])
+            bar_x[net].append(x)
+        pins[net].append((M3, db.DBox(x - line_half, 0, x + line_half, 0.6)))
+
+    def chain(names, first_in, style, cross):
+        """Wire NAMES in series, serpentine along each row; return each link's point on
+        its track."""
+        sides = []
+        in_side = first_in
+        for n, name in enumerate(names):
+            if n:
+                prev = pieces[names[n - 1]]
+                if pieces[name]["row"] == prev["row"]:
+                    in_side = out_side
+                else:
+                    in_side = "bottom" if pieces[name]["row"] > prev["row"] else "top"
+            out_side = "bottom" if in_side == "top" else "top"
+            sides.append((in_side, out_side))
+        nodes = []
+        for n in range(len(names) - 1):
+            p, q = pieces[names[n]], pieces[names[n + 1]]
+            if p["row"] == q["row"]:
+                y = track(p["row"], sides[n][1], style)
+            else:
+                y = cross
+            link(p, sides[n][1], q, sides[n + 1][0], y, style)
+            nodes.append((p["x"], y))
+        return nodes
+
+    t0a, t0b = track(0, "top", "A"), track(0, "top", "B")
+    t1a = track(1, "bottom", "A")
+
+    # wire R1A on met1 and R1B on met2, taps after R1_TOP_UNITS
+    for branch, style, top_net, tap_net in (("a", "A", "na", "ta"), ("b", "B", "nb", "tb")):
+        names = [f"{branch}{k}" for k in range(1, R1_UNITS + 1)]
+        nodes = chain(names, "top", style, t0a if style == "A" else t0b)
+        first = pieces[names[0]]
+        y = track(0, "top", style)
+        leg(first, "top", y, style)
+        drop(top_net, first["x"], y, style)
+        drop(tap_net, *nodes[R1_TOP_UNITS - 1], style)
+
+    # join the R1 ends to one vss drop
+    end_a, end_b = pieces[f"a{R1_UNITS}"], pieces[f"b{R1_UNITS}"]
+    leg(end_a, "bottom", t1a, "A")
+    leg(end_b, "bottom", t1a, "A")
+    box(cell, M1, min(end_a["x"], end_b["x"]) - pad_half, t1a - half,
+        max(end_a["x"], end_b["x"]) + pad_half, t1a + half)
+    drop("vss", (end_a["x"] + end_b["x"]) / 2, t1a, "A")
+
+    # wire R2 from vref, its partial piece to the left dummy
+    names = [f"r2_{k}" for k in range(1, R2_UNITS + 1)] + ["r2_p"]
+    chain(names, "top", "A", t0a)
+    first = pieces["r2_1"]
+    leg(first, "top", t0a, "A")
+    drop("vref", first["x"], t0a, "A")
+    end, dummy = pieces["r2_p"], pieces["d1"]
+    y = snap(end["bottom"].center().y)
+    box(cell, M1, dummy["x"], y - half, end["x"], y + half)
+
+    # wire R0 from nb to ne
+    # R0 crosses between the rows on the upper track, clear of its own nb drop.
+    names = [f"r0_{k}" for k in range(1, R0_UNITS + 1)] + ["r0_p"]
+    chain(names, "top", "A", t1a)
+    first = pieces["r0_1"]
+    leg(first, "top", t0a, "A")
+    drop("nb", first["x"], t0a, "A")
+    end = pieces["r0_p"]
+    y = snap(end["top"].center().y)
+    x = end["x"] + 0.9          # m3.2 clear of the nb drop below
+    box(cell, M1, end["x"], y - half, x + 0.16, y + half)
+    drop("ne", x, y, "A")
+
+    # strap the dummies and their rings to vss
+    for name in ("d0", "d1", "d2", "d3"):
+        d = pieces[name]
+        bottom, top = d["bottom"].bottom - 0.805, d["top"].top + 0.805
+        for y in (bottom + 0.21, top - 0.21):     # mcon on the ring's end strips
+            licon_m1(cell, d["x"], y)
+        box(cell, M1, d["x"] - pad_half, bottom + 0.035, d["x"] + pad_half, top - 0.035)
+    left, right0, right1 = pieces["d0"], pieces["d2"], pieces["d3"]
+    box(cell, M1, left["x"] - pad_half, bus["vss"] - 0.16, left["x"] + pad_half, pieces["d1"]["top"].top)
+    box(cell, M1, right0["x"] - pad_half, bus["vss"] - 0.16, right0["x"] + pad_half, right0["top"].top)
+    for d in (left, right0):
+        via12(cell, d["x"], bus["vss"])
+        bar_x["vss"].append(d["x"])
+    # bring the upper right dummy down on met2 over R0
+    yv = via_y(right1, "bottom")
+    via12(cell, right1["x"], yv)
+    box(cell, M2, right1["x"] - 0.16, bus["vss"], right1["x"] + 0.16, yv)
+    bar_x["vss"].append(right1["x"])
+
+    # place the tap capacitors beside the rows
+    mim_h = device("dev_mim44").dbbox().height()
+    row_right = (r0_first + R0_UNITS) * pitch + 2.24
+    # The riser that climbs highest sits furthest left, so no riser crosses a jog.
+    riser = {"tb": row_right + 1.0, "nb": row_right + 2.0, "ta": row_right + 3.0,
+             "na": row_right + 4.0}      # m2.2 spacing 0.14
+    cap_x = riser["na"] + 3.0
+    caps = (("ta", "na", row_bottom[0]), ("tb", "nb", row_bottom[0] + mim_h + 2.0))  # capm.2b 1.2
+    for top_net, bottom_net, y0 in caps:
+        place(cell, "dev_mim44", cap_x, y0)
+
+        # reach the bottom plate from a met3 tab
+        yb = y0 + 1.6
+        box(cell, M3, cap_x - 1.4, yb - 0.6, cap_x + 0.5, yb + 0.6)
+        via23(cell, cap_x - 0.8, yb)
+
+        # bring the top plate out on met4 to a met3 island (capm.2b_a 1.2 from the plate)
+        yt = y0 + mim_h - 2.4
+        xi = cap_x - 2.0
+        box(cell, M4, xi - 0.6, yt - 0.6, cap_x + 1.0, yt + 0.6)
+        box(cell, M3, xi - 0.6, yt - 0.6, xi + 0.6, yt + 0.6)
+        via34(cell, xi, yt)
+        via23(cell, xi, yt)
+
+        # run the risers up from the bus and jog to the plates
+        for net, x_end, y in ((bottom_net, cap_x - 0.8, yb), (top_net, xi, yt)):
+            xr = riser[net]
+            box(cell, M2, xr - half, bus[net] - half, xr + half, y + half)
+            box(cell, M2, xr - half, y - half, x_end + half, y + half)
+            bar_x[net].append(xr)
+
+    # draw the bus bars
+    for net, y in bus.items():
+        box(cell, M2, min(bar_x[net]) - half, y - half, max(bar_x[net]) + half, y + half)
+
+    return cell, pins
 
 
 def draw_mirror():

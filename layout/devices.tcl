@@ -17,6 +17,17 @@ mk dev_pnp sky130_fd_pr__pnp_05v5_W3p40L3p40 {}
 # resistor units and partial pieces
 mk dev_res44 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 44}
 
+# Take each partial length from bgr_core.py, where it is set once.
+set layout_file [open [file join [file dirname [info script]] bgr_core.py]]
+set layout_text [read $layout_file]
+close $layout_file
+foreach piece {R0 R2} {
+    if {![regexp "${piece}_PARTIAL_LENGTH = (\[0-9.\]+)" $layout_text -> length]} {
+        error "no ${piece}_PARTIAL_LENGTH in bgr_core.py"
+    }
+    mk dev_res[string map {. p} [format %g $length]] sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $length]
+}
+
 # mirror
 mk dev_p4l20 sky130_fd_pr__pfet_01v8_lvt {w 4 l 20 nf 1 viagb 100}
 
