@@ -20,7 +20,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 devices:
-	mkdir -p build/layout/dev
+	rm -rf build/layout/dev && mkdir -p build/layout/dev
 	cd build/layout/dev && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/devices.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -c '^wrote ' build/layout/dev/magic.log | sed 's/^/device cells written: /'
 

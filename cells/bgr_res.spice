@@ -1,26 +1,15 @@
-* bgr_res -- the core's resistors: R1A and R1B (split at the taps), R0, R2, dummies,
-* and the tap capacitors Ct.
-* Ports: vss na ta nb tb ne vref.
-* Unit: res_high_po, W = 0.69, L = 44 um (about 21.2 kOhm at 27 C, 325 Ohm/sq): one
-* width and length for every ratio resistor, so that sheet, end resistance and
-* temperature coefficient cancel in R2/R1 and R2/R0. Mismatch 2.06 %/sqrt(30.4 um2) =
-* 0.37 % a unit; R1 of 24 units is 0.08 %. Each unit is its own instance.
-* R1 = 24 units (510 kOhm): I = VEB/R1 + VT ln8/R0 about 2.4 uA. Split 8 (top) : 16
-* (bottom), so the taps sit at k = R1_b/R1 = 2/3 of VEB (0.30 V hot and fast to 0.57 V
-* cold and slow), where the pfet_01v8_lvt pair has headroom from 1.62 V.
-* R0 = 2 units + a partial unit, R2 = 11 units + a partial unit: ratio steps finer than
-* 0.5 %; R1/R0 set from the whole circuit's drift at tt, R2 from VREF at tt.
+* bgr_res core resistors and tap capacitors
 .subckt bgr_res vss na ta nb tb ne vref
-* R1A top: na to tap ta, 8 units
+
+* R1A, na to tap ta to vss
+* unit res_high_po W = 0.69, L = 44 (21.2 kOhm): one size, so sheet, end and TC cancel in the ratios
+* R1 = 24 units split 6 : 18, so the taps sit at k = 3/4 of VEB (0.33 to 0.64 V)
 xr1at_01 na r1at_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_02 r1at_1 r1at_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_03 r1at_2 r1at_3 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_04 r1at_3 r1at_4 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_05 r1at_4 r1at_5 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1at_06 r1at_5 r1at_6 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1at_07 r1at_6 r1at_7 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1at_08 r1at_7 ta vss sky130_fd_pr__res_high_po_0p69 l=44
-* R1A bottom: ta to vss, 16 units (k = 16/24 = 2/3)
+xr1at_06 r1at_5 ta vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_01 ta r1ab_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_02 r1ab_1 r1ab_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_03 r1ab_2 r1ab_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -36,17 +25,17 @@ xr1ab_12 r1ab_11 r1ab_12 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_13 r1ab_12 r1ab_13 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_14 r1ab_13 r1ab_14 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_15 r1ab_14 r1ab_15 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1ab_16 r1ab_15 vss vss sky130_fd_pr__res_high_po_0p69 l=44
-* R1B top: nb to tap tb, 8 units
+xr1ab_16 r1ab_15 r1ab_16 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1ab_17 r1ab_16 r1ab_17 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1ab_18 r1ab_17 vss vss sky130_fd_pr__res_high_po_0p69 l=44
+
+* R1B, nb to tap tb to vss
 xr1bt_01 nb r1bt_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_02 r1bt_1 r1bt_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_03 r1bt_2 r1bt_3 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_04 r1bt_3 r1bt_4 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_05 r1bt_4 r1bt_5 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bt_06 r1bt_5 r1bt_6 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bt_07 r1bt_6 r1bt_7 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bt_08 r1bt_7 tb vss sky130_fd_pr__res_high_po_0p69 l=44
-* R1B bottom: tb to vss, 16 units
+xr1bt_06 r1bt_5 tb vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_01 tb r1bb_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_02 r1bb_1 r1bb_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_03 r1bb_2 r1bb_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -62,12 +51,18 @@ xr1bb_12 r1bb_11 r1bb_12 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_13 r1bb_12 r1bb_13 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_14 r1bb_13 r1bb_14 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_15 r1bb_14 r1bb_15 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bb_16 r1bb_15 vss vss sky130_fd_pr__res_high_po_0p69 l=44
-* R0: nb to ne, 2 units and a partial unit (R1/R0 from the drift at tt)
+xr1bb_16 r1bb_15 r1bb_16 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1bb_17 r1bb_16 r1bb_17 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1bb_18 r1bb_17 vss vss sky130_fd_pr__res_high_po_0p69 l=44
+
+* R0, nb to ne
+* 2 units and a partial piece: R1/R0 set from the drift at tt
 xr0_01 nb r0_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr0_02 r0_1 r0_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr0_p r0_2 ne vss sky130_fd_pr__res_high_po_0p69 l=13.5
-* R2: vref to vss, 11 units and a partial unit (sets VREF = 0.6 V at tt)
+
+* R2, vref to vss
+* 11 units and a partial piece: VREF = 0.6 V at tt
 xr2_01 vref r2_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -80,16 +75,15 @@ xr2_09 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_p r2_11 vss vss sky130_fd_pr__res_high_po_0p69 l=26.6
-* dummies at the ends of the array, both ends on vss
+
+* dummies at the array ends
 xrd1 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
 xrd2 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
 xrd3 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
 xrd4 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
-* Ct across each R1 top section, 44 x 44 um (about 4 pF). Ct R1_t = C_in R1_b would keep
-* the 2/3 divider flat; the 960 um2 pair asks for about twice this, but at 4 pF the core's
-* lowest pole is 0.65 to 1.1 MHz, 8.6 times the loop's crossover or more (loop bench at the
-* five corners). 62 x 62 um moved it to 1.0 to 1.6 MHz and cost 1.5 dB of gain margin.
-* cap_mim_m3_1, top plate (c0) on the tap.
+
+* tap capacitors across R1A and R1B top sections
+* 44 x 44 um (4 pF): core's lowest pole 0.4 to 0.8 MHz, 5.8 times the crossover or more; top plate on the tap
 xcta ta na sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xctb tb nb sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 .ends bgr_res
