@@ -533,7 +533,74 @@ def draw_amp():
 
 
 def draw_core():
-    raise NotImplementedError("draw_core")
+    top = ly.create_cell("bgr_core")
+
+    # draw the blocks left to right, each with its ports' nets in bgr_core
+    blocks = [(*draw_pnp(), {}), (*draw_res(), {}), (*draw_mirror(), {})]
+    try:
+        blocks.append((*draw_amp(), {"inp": "tb", "inn": "ta"}))
+    except NotImplementedError:
+        print("bgr_core layout: no amplifier yet, its place left empty")
+
+    # stack the channel tracks, supplies at the bottom
+    ports = ("vdd", "vss", "out", "pg", "vref", "na", "kick")
+    order = ("ne", "nb", "ta", "tb", "na", "vref", "pg", "out", "kick", "vdd", "vss")
+    wide = {"vdd": 1.0, "vss": 1.0}    # others 0.5, m2.1 0.14
+    space = 0.5                        # m2.2 0.14
+    gap = 3.0                          # nwell.2a 1.27, clear of the tap rings
+    tracks = {}
+    y = 0.0
+    for net in reversed(order):
+        width = wide.get(net, 0.5)
+        tracks[net] = (y, y + width)
+        y += width + space
+    base = y + 0.5
+
+    # place the blocks in a row on the channel
+    drops = {net: [] for net in order}
+    x = 0.0
+    for cell, pins, nets in blocks:
+        bb = cell.dbbox()
+        t = db.DCplxTrans(1, 0, False, x - bb.left, base - bb.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), t))
+        print(f"bgr_core layout: {cell.name} at x {x:.2f} y {base:.2f}, "
+              f"{bb.width():.2f} x {bb.height():.2f} um")
+
+        # take the narrow pins on the bottom edge
+        for port, shapes in pins.items():
+            net = nets.get(port, port)
+            found = [(layer, pin.transformed(t)) for layer, pin in shapes
+                     if pin.bottom - bb.bottom < 0.005 and pin.width() <= 2.0]
+            if not found:
+                sys.exit(f"bgr_core layout: {cell.name} has no {port} pin on its bottom edge")
+            drops[net] += found
+        x += bb.width() + gap
+
+    # drop met3 from each pin to its track
+    # A met2 pin gets its via2 in its lowest micron, so the drop reaches no further into the block.
+    for net, found in drops.items():
+        y1, y2 = tracks[net]
+        for layer, pin in found:
+            xc, half = pin.center().x, pin.width() / 2
+            reach = pin.bottom + min(pin.height(), 1.0)
+            if layer == M2:
+                via23(top, xc, (pin.bottom + reach) / 2)
+            box(top, M3, xc - half, (y1 + y2) / 2, xc + half, reach)
+            via23(top, xc, (y1 + y2) / 2)
+
+    # run the tracks, ports from the left edge with their labels
+    for net in order:
+        y1, y2 = tracks[net]
+        xs = [pin.center().x for _, pin in drops[net]]
+        if net in ports:
+            box(top, M2, 0.0, y1, max(xs + [10.0]) + 0.25, y2)
+            label(top, M2, net, 0.0, y1, 2.0, y2)
+        elif xs:
+            box(top, M2, min(xs) - 0.25, y1, max(xs) + 0.25, y2)
+
+    size = top.dbbox()
+    print(f"bgr_core: {size.width():.2f} x {size.height():.2f} um")
+    return top, {}
 
 
 BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "amp": draw_amp,
