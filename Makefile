@@ -3,7 +3,7 @@
 #   make check        what CI runs: the tests, then signoff run on every configuration
 #   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
 #   make test         the tests alone
-#   make layout       bgr_core into build/gds, its picture into docs/bgr_core_layout.png
+#   make layout       bgr_core into build/gds, its picture into doc/bgr_core_layout.png
 
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -27,7 +27,7 @@ devices:
 
 layout: devices
 	$(KLAYOUT_PYTHON) layout/bgr_core.py core
-	$(KLAYOUT_PYTHON) layout/png.py build/gds/bgr_core.gds docs/bgr_core_layout.png
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/bgr_core.gds doc/bgr_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

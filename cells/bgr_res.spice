@@ -3,13 +3,14 @@
 
 * R1A, na to tap ta to vss
 * unit res_high_po W = 0.69, L = 44 (21.2 kOhm): one size, so sheet, end and TC cancel in the ratios
-* R1 = 24 units split 6 : 18, so the taps sit at k = 3/4 of VEB (0.33 to 0.64 V)
+* R1 = 24 units split 7 : 17, so the taps sit at k = 17/24 of VEB (0.31 to 0.61 V)
 xr1at_01 na r1at_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_02 r1at_1 r1at_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_03 r1at_2 r1at_3 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_04 r1at_3 r1at_4 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1at_05 r1at_4 r1at_5 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1at_06 r1at_5 ta vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1at_06 r1at_5 r1at_6 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1at_07 r1at_6 ta vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_01 ta r1ab_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_02 r1ab_1 r1ab_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_03 r1ab_2 r1ab_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -26,8 +27,7 @@ xr1ab_13 r1ab_12 r1ab_13 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_14 r1ab_13 r1ab_14 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_15 r1ab_14 r1ab_15 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1ab_16 r1ab_15 r1ab_16 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1ab_17 r1ab_16 r1ab_17 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1ab_18 r1ab_17 vss vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1ab_17 r1ab_16 vss vss sky130_fd_pr__res_high_po_0p69 l=44
 
 * R1B, nb to tap tb to vss
 xr1bt_01 nb r1bt_1 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -35,7 +35,8 @@ xr1bt_02 r1bt_1 r1bt_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_03 r1bt_2 r1bt_3 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_04 r1bt_3 r1bt_4 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bt_05 r1bt_4 r1bt_5 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bt_06 r1bt_5 tb vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1bt_06 r1bt_5 r1bt_6 vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1bt_07 r1bt_6 tb vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_01 tb r1bb_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_02 r1bb_1 r1bb_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_03 r1bb_2 r1bb_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -52,8 +53,7 @@ xr1bb_13 r1bb_12 r1bb_13 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_14 r1bb_13 r1bb_14 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_15 r1bb_14 r1bb_15 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_16 r1bb_15 r1bb_16 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bb_17 r1bb_16 r1bb_17 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr1bb_18 r1bb_17 vss vss sky130_fd_pr__res_high_po_0p69 l=44
+xr1bb_17 r1bb_16 vss vss sky130_fd_pr__res_high_po_0p69 l=44
 
 * R0, nb to ne
 * 2 units and a partial piece: R1/R0 set from the drift at tt

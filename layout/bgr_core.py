@@ -209,7 +209,7 @@ def draw_pnp():
 
 # resistor array
 R1_UNITS = 24
-R1_TOP_UNITS = 6
+R1_TOP_UNITS = 7
 R0_UNITS = 2
 R0_PARTIAL_LENGTH = 13.5
 R2_UNITS = 11
