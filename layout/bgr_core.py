@@ -528,8 +528,220 @@ def draw_mirror():
     return cell, pins
 
 
+# amplifier
+AMP_TRACKS = ["vdd", "vss", "inp", "inn", "out", "kick", "pb", "pc", "rs", "cs", "d1", "o1",
+              "xd", "xo", "nc", "vcn"]
+
+
+def boundary(name):
+    """The prBoundary of device NAME in its own coordinates."""
+    marker = db.Region(device(name).begin_shapes_rec(ly.layer(235, 4)))
+    return marker.bbox().to_dtype(ly.dbu)
+
+
 def draw_amp():
-    raise NotImplementedError("draw_amp")
+    cell = ly.create_cell("bgr_amp")
+    rail = 0.32          # met2 rails as wide as the via1 pad, m2.1 0.14
+    rail_pitch = 0.6     # m2.2 spacing 0.14 beside a via2 pad
+    strip_clear = 0.32   # rail centre to a strip, m1.2 spacing 0.14 beside the pad
+    column_gap = 3.0     # nwell.2a 1.27, lvtn and implant spacings
+    track_pitch = 0.9    # met3 tracks 0.4 wide, m3.2 spacing 0.3
+    pin_width = 0.4
+
+    # set out the channel, one met3 track a net
+    track = {net: 1.5 + k * track_pitch for k, net in enumerate(AMP_TRACKS)}
+    reach = {}
+    base = max(track.values()) + 3.0
+
+    def connect(net, x, y):
+        # met2 down from (x, y) to the net's track, via2 onto it
+        ty = track[net]
+        box(cell, M2, x - rail / 2, ty, x + rail / 2, y)
+        via23(cell, x, ty)
+        lo, hi = reach.get(net, (x, x))
+        reach[net] = (min(lo, x), max(hi, x))
+
+    def column(left, segments):
+        """Stack MOS devices a prBoundary apart from left, bottom to top; segments are
+        (device, [(source, gate, drain), ...], ring net) of one channel length. Each net
+        gets one met2 rail down the column to its track. Return the column's right edge."""
+        first = mos_pins(segments[0][0], db.DCplxTrans())
+        inner = first["sd"][1].left
+        outer = first["sd"][1].right
+        half_mid = inner - strip_clear
+
+        # sort the nets onto rails
+        kinds = {}
+        for name, rows, ring in segments:
+            for source, gate, drain in rows:
+                kinds.setdefault(source, set()).add("S")
+                kinds.setdefault(gate, set()).add("G")
+                kinds.setdefault(drain, set()).add("D")
+            kinds.setdefault(ring, set()).add("B")
+
+        def side(net):
+            k = kinds[net]
+            if "S" in k and not k & {"D", "G"}:
+                return 0
+            if k & {"S", "G"}:
+                return 1
+            return 2
+        nets = sorted(kinds, key=side)
+        rail_x = {}
+        if (len(nets) - 1) * rail_pitch <= 2 * half_mid:
+            for k, net in enumerate(nets):
+                rail_x[net] = (k - (len(nets) - 1) / 2) * rail_pitch
+        else:
+            groups = [[n for n in nets if side(n) == s] for s in range(3)]
+            assert (len(groups[1]) - 1) * rail_pitch <= 2 * half_mid, segments
+            for k, net in enumerate(groups[1]):
+                rail_x[net] = (k - (len(groups[1]) - 1) / 2) * rail_pitch
+            for k, net in enumerate(groups[0]):
+                rail_x[net] = -outer - 0.5 - k * rail_pitch
+            for k, net in enumerate(groups[2]):
+                rail_x[net] = outer + 0.5 + k * rail_pitch
+        half_width = max(device(name).dbbox().right for name, _, _ in segments)
+        reach_left = max(half_width, -min(rail_x.values()) + 0.5)
+        reach_right = max(half_width, max(rail_x.values()) + 0.5)
+        xc = left + reach_left
+        rail_x = {net: xc + x for net, x in rail_x.items()}
+        top = {}
+
+        def tap(net, x, y):
+            via12(cell, x, y)
+            top[net] = max(top.get(net, y), y)
+
+        def stub(net, strip, y):
+            x = rail_x[net]
+            box(cell, M1, min(x, strip.center().x), y - rail / 2, max(x, strip.center().x), y + rail / 2)
+            tap(net, x, y)
+
+        # place and wire each device
+        y = base
+        for name, rows, ring in segments:
+            pr = boundary(name)
+            for source, gate, drain in rows:
+                t = db.DCplxTrans(1, 0, False, xc, y - pr.bottom)
+                cell.insert(db.DCellInstArray(device(name).cell_index(), t))
+                pins = mos_pins(name, t)
+                left_sd, right_sd = pins["sd"]
+                centre, width = left_sd.center().y, left_sd.height()
+                if width >= 1.0:
+                    stub(source, left_sd, centre - width / 4)
+                    stub(drain, right_sd, centre + width / 4)
+                else:
+                    # A narrow device takes both stubs at one height, so its source rail
+                    # must lie left of its drain rail.
+                    assert rail_x[source] + 0.46 <= rail_x[drain], (source, drain)
+                    stub(source, left_sd, centre)
+                    stub(drain, right_sd, centre)
+
+                # tap the gate on its upper strip (0.235 from the next ring, m1.2 0.14)
+                gate_strip = max(pins["gate"], key=lambda b: b.center().y)
+                tap(gate, rail_x[gate], gate_strip.center().y)
+
+                # tap the ring, stretched out to an outside rail
+                ring_strip = pins["ring"][0]
+                x = rail_x[ring]
+                if not ring_strip.left + 0.16 <= x <= ring_strip.right - 0.16:
+                    box(cell, M1, min(x, ring_strip.center().x), ring_strip.bottom,
+                        max(x, ring_strip.center().x), ring_strip.top)
+                tap(ring, x, ring_strip.center().y)
+                y += pr.height()
+
+        for net, x in rail_x.items():
+            connect(net, x, top[net])
+        return xc + reach_right
+
+    # drop the pins at the left, met2 from each track to the bottom edge
+    pins = {}
+    for k, net in enumerate(["vdd", "vss", "inp", "inn", "out", "kick"]):
+        x = 1.0 + k * 1.0           # m2.2 spacing 0.14
+        box(cell, M2, x - pin_width / 2, 0, x + pin_width / 2, track[net])
+        via23(cell, x, track[net])
+        reach[net] = (x, x)
+        pins[net] = [(M2, db.DBox(x - pin_width / 2, 0, x + pin_width / 2, 1.0))]
+    left = 8.0
+
+    # chain the bias resistor, 9 units from rs to vss
+    unit = device("dev_res44").dbbox()
+    res_pitch = 2.62             # psd.2 spacing 0.38 between units
+    pad_y = {"bottom": base - unit.bottom - 23.0, "top": base - unit.bottom + 23.0}
+    unit_x = [left + unit.right + k * res_pitch for k in range(9)]
+    for x in unit_x:
+        cell.insert(db.DCellInstArray(device("dev_res44").cell_index(),
+                                      db.DCplxTrans(1, 0, False, x, base - unit.bottom)))
+    for k in range(8):
+        end = "bottom" if k % 2 == 0 else "top"
+        box(cell, M1, unit_x[k] - 0.295, pad_y[end] - 0.5, unit_x[k + 1] + 0.295, pad_y[end] + 0.5)
+    via12(cell, unit_x[0], pad_y["top"])
+    connect("rs", unit_x[0], pad_y["top"])
+    via12(cell, unit_x[8], pad_y["bottom"])
+    connect("vss", unit_x[8], pad_y["bottom"])
+    left = unit_x[8] + unit.right + column_gap
+
+    # stack the bias cell, xbn1 in the middle of its four
+    left = column(left, [("dev_n8l8", [("rs", "kick", "pb"), ("rs", "kick", "pb"),
+                                       ("vss", "kick", "kick"),
+                                       ("rs", "kick", "pb"), ("rs", "kick", "pb"),
+                                       ("vss", "kick", "pc")], "vss")]) + column_gap
+
+    # stack the pmos units, bias pair in the middle
+    unit_rows = [("vdd", "pb", "out"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
+                 ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "vcn"),
+                 ("vdd", "pb", "pb"), ("vdd", "pb", "kick"),
+                 ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
+                 ("vdd", "pb", "cs"), ("vdd", "pb", "out"), ("vdd", "pb", "out")]
+    left = column(left, [("dev_p2l10", unit_rows, "vdd")]) + column_gap
+
+    # place the input pair as a common centroid, A B B A / B A A B
+    a, b = ("cs", "inn", "d1"), ("cs", "inp", "o1")
+    left = column(left, [("dev_p12l20", [a, b, b, a], "vdd")]) + column_gap
+    left = column(left, [("dev_p12l20", [b, a, a, b], "vdd")]) + column_gap
+
+    # interdigitate the load mirror
+    a, b = ("vss", "d1", "d1"), ("vss", "d1", "o1")
+    left = column(left, [("dev_n12l20", [a, b, a, b], "vss")]) + column_gap
+    left = column(left, [("dev_n12l20", [b, a, b, a], "vss")]) + column_gap
+
+    # stack the Ahuja buffer, its common-gate bias diode on top
+    left = column(left, [("dev_p16l4", [("xd", "pc", "d1"), ("xo", "pc", "o1")], "vdd")]) + column_gap
+    left = column(left, [("dev_p16l20", [("vdd", "pb", "xd"), ("vdd", "pb", "xo")], "vdd"),
+                         ("dev_p1l20", [("vdd", "pc", "pc")], "vdd")]) + column_gap
+    left = column(left, [("dev_n1l1", [("xd", "vdd", "vdd"), ("xo", "vdd", "vdd")], "vss")]) + column_gap
+
+    # stack the second stage, cascode bias diode on top
+    left = column(left, [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
+                         ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")]) + column_gap
+    left = column(left, [("dev_n10l1", [("nc", "vcn", "out")], "vss")]) + column_gap
+
+    # place Cc, bottom plate on out through a met3 tab
+    mim = device("dev_mim60").dbbox()
+    plate = base + 3.0
+    xc = left - mim.left
+    cell.insert(db.DCellInstArray(device("dev_mim60").cell_index(),
+                                  db.DCplxTrans(1, 0, False, xc, plate - mim.bottom)))
+    tab_x, tab_y = xc + 20.0, plate - 1.0
+    box(cell, M3, tab_x - 0.6, plate - 1.6, tab_x + 0.6, plate + 0.1)
+    via23(cell, tab_x, tab_y)
+    connect("out", tab_x, tab_y)
+
+    # bring the top plate out on met4 to a met3 island (capm.2b_a 1.2 from the bottom plate)
+    # Keep this one call for the xo net: the o1 track is reached the same way.
+    island_x, island_y = xc - 20.0, plate - 1.2 - 0.6
+    box(cell, M4, island_x - 0.6, island_y - 0.6, island_x + 0.6, plate + 1.0)
+    box(cell, M3, island_x - 0.6, island_y - 0.6, island_x + 0.6, island_y + 0.6)
+    via34(cell, island_x, island_y)
+    via23(cell, island_x, island_y)
+    connect("xo", island_x, island_y)
+
+    # draw the tracks
+    for net, (lo, hi) in reach.items():
+        box(cell, M3, lo - 0.2, track[net] - 0.2, hi + 0.2, track[net] + 0.2)
+
+    size = cell.dbbox()
+    print(f"bgr_amp: {size.width():.2f} x {size.height():.2f} um")
+    return cell, pins
 
 
 def draw_core():

@@ -34,4 +34,18 @@ mk dev_p4l20 sky130_fd_pr__pfet_01v8_lvt {w 4 l 20 nf 1 viagb 100}
 # capacitors
 mk dev_mim44 sky130_fd_pr__cap_mim_m3_1 {w 44 l 44}
 
+# amplifier
+mk dev_n8l8 sky130_fd_pr__nfet_01v8_lvt {w 8 l 8 nf 1 viagb 100}
+mk dev_p2l10 sky130_fd_pr__pfet_01v8_lvt {w 2 l 10 nf 1 viagb 100}
+mk dev_p1l20 sky130_fd_pr__pfet_01v8_lvt {w 1 l 20 nf 1 viagb 100}
+mk dev_p12l20 sky130_fd_pr__pfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
+mk dev_n12l20 sky130_fd_pr__nfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
+mk dev_p16l20 sky130_fd_pr__pfet_01v8_lvt {w 16 l 20 nf 1 viagb 100}
+mk dev_p16l4 sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1 viagb 100}
+mk dev_n1l1 sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1 viagb 100}
+mk dev_n3l20 sky130_fd_pr__nfet_01v8_lvt {w 3 l 20 nf 1 viagb 100}
+mk dev_n10l1 sky130_fd_pr__nfet_01v8_lvt {w 10 l 1 nf 1 viagb 100}
+mk dev_n0p5l20 sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 20 nf 1 viagb 100}
+mk dev_mim60 sky130_fd_pr__cap_mim_m3_1 {w 60 l 60}
+
 quit -noprompt
