@@ -1,9 +1,4 @@
-# visbgr -- 0.6 V current-mode bandgap reference on SKY130.
-#   make              the main bench (dc) at the typical corner: prints VREF and IDD
-#   make check        what CI runs: the tests, then signoff run on every configuration
-#   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
-#   make test         the tests alone
-#   make layout       bgr_core into build/gds, its picture into doc/bgr_core_layout.png
+# visbgr build and checks
 
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -12,7 +7,7 @@ CONFIG := signoff/visbgr.toml
 BENCH  ?= dc
 CORNER ?= tt
 
-.PHONY: all check test signoff sim layout devices
+.PHONY: all check test signoff sim layout devices crossings
 
 all:
 	signoff sim $(CONFIG) dc --corner tt
@@ -32,7 +27,13 @@ layout: devices
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, each verdict printed even when one fails
+signoff: layout
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# dc, loop, psrr and startup at every crossing of process, R and C, temperature and supply
+crossings: layout
+	$(PYTHON) benches/crossings.py
