@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Temperature coefficient of VREF by the box method, read from the drift bench's sweep.
-
-Input: $SIGNOFF_DIR/drift.dat, or the path given as the first argument. The deck writes it with
-`wrdata drift.dat v(vref)` after `dc temp -40 125 5`: one row per temperature, two numbers,
-temperature in C and VREF in V.
-
-  tc_ppm  (max - min) / (mean x 165 C) x 1e6, in ppm/C; max, min and mean are those of the
-          swept VREF values, 165 C the span from -40 to 125 C
-  vmin    the smallest swept VREF, V
-  vmax    the largest swept VREF, V
-
-The sweep must start at -40 C, end at 125 C and rise at every row in steps of at most 5 C (the
-bench's step; a coarser sweep can step over the top of the curve). A missing, empty or garbled
-file, a sweep that breaks these rules, or a mean VREF that is not positive exits non-zero with
-a message naming the file.
-"""
+# box-method drift of VREF
 import os
 import sys
 

@@ -1,54 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain of the bandgap loop by double injection (Middlebrook's method, Tian's formula).
-
-The loop bench (benches/loop.sp) breaks the loop between the amplifier output `out` (the
-driving side) and the mirror gates `pg` (the loaded side):
-
-    vinj pg out dc 0 ac 1        so v(pg) = v(out) + vinj
-    iinj 0 out dc 0 ac 0|1       a current into node out
-
-Voltage injection (vinj ac 1, iinj ac 0):  Tv = -v(out) / v(pg)
-Current injection (vinj ac 0, iinj ac 1 A): the 1 A into `out` splits into
-    iy = -i(vinj)      from out through vinj into the loaded side (ngspice's i(vinj) flows
-                       from pg through the source to out), and
-    ix = 1 - iy        into the driving side,
-    Ti = ix / iy.
-Loop gain, positive at DC for negative feedback:
-
-    T = (Tv * Ti - 1) / (Tv + Ti + 2)
-
-Check with a driver that draws gmH * v(pg) out of node `out`, output admittance Yo, and
-load admittance YL at pg: Tv = (gmH + YL) / Yo, Ti = (Yo + gmH) / YL, and the formula gives
-T = gmH / (Yo + YL), the return ratio of the driver with both loadings.
-
-Figures, from the phase of T unwrapped from the lowest frequency:
-    vref_op      operating-point VREF (V), always printed first when read
-    dc_gain_db   20 log10 |T| at the lowest frequency
-    ugf_hz       the highest frequency where |T| crosses 1 (log-frequency interpolation)
-    pm_deg       180 + phase of T at |T| = 1; with several crossings, the smallest, and a
-                 '*' line lists them all; a phase above 0 deg at ugf_hz (a lead, as with a
-                 swapped probe sign) is an error, not a margin
-    gm_db        -20 log10 |T| where the phase first reaches -180 deg above ugf_hz; if the
-                 phase is already past -180 deg at ugf_hz, at the last -180 deg crossing
-                 below it (a negative margin); if it never reaches -180 deg in the sweep,
-                 the smallest -20 log10 |T| over the sweep's points above ugf_hz (for a
-                 |T| that only falls, that of the first point past the crossover, under
-                 a dB or two); both cases say so in a '*' line
-    core_pole_hz the frequency where |v(tb) - v(ta)| / |v(pg)| of the voltage-injection run
-                 first falls 3 dB under its lowest-frequency value; if it never does in the
-                 sweep, a '*' line says so and the figure is not printed
-
-Input files, in $SIGNOFF_DIR or the folder given as the first argument:
-    vref_op.dat  one line "v(vref) = X", from `print v(vref) > vref_op.dat` after `op`
-    loop_v.dat   voltage-injection run, `wrdata loop_v.dat v(out) v(pg) v(xcore.ta) v(xcore.tb)`
-    loop_i.dat   current-injection run, `wrdata loop_i.dat v(out) v(pg) i(vinj)`
-wrdata writes, for each vector, three columns: frequency, real part, imaginary part.
-
-Exits non-zero with a message on stderr when a file is missing or garbled, when the runs do
-not look like the injections above, when |vref_op - 0.6| > 30 mV (then only vref_op is
-printed), when T is positive feedback or below 1 at the lowest frequency, when |T| does not
-fall under 1 by the top of the sweep, or when the phase leads at ugf_hz.
-"""
+# loop gain by double injection
 import os
 import re
 import sys

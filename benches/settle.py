@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up settling of VREF, read from a power-up transient.
-
-Input: $SIGNOFF_DIR/vref.dat, or the path given as the first argument. The deck writes it with
-`wrdata vref.dat v(vref)` after `tran`: one row per time point, two numbers, time in s and VREF
-in V. Time starts at 0 (the supply ramp's start), never decreases, and steps are non-uniform.
-
-  final value  the time-weighted mean of VREF over the run's last 20 us (trapezoid rule).
-  settle_us    the run's length when |final - 0.6 V| > 30 mV (VREF never reached the
-               reference); otherwise the last time, from t = 0, at which |VREF - final| exceeds
-               1% of final, the crossing interpolated linearly between samples; 0 if it never does.
-
-With --from T (seconds) the clock starts at T instead of 0: only samples from T on count,
-and settle_us is measured from T (a supply dip that ends at T, say); the run's length is then
-counted from T too.
-
-Prints `settle_us = X`. With --levels it first prints `vref = <final value>`, `in5pct = 1|0`
-(|final - 0.6| <= 30 mV) and `in3pct = 1|0` (|final - 0.6| <= 18 mV).
-A missing, empty or garbled file, a trace shorter than 20 us, a first time other than 0 or a
-decreasing time exits non-zero with a message naming the file.
-"""
+# start-up settling of VREF
 import os
 import sys
 

@@ -1,5 +1,4 @@
-"""Reading the tables that ngspice's `wrdata` writes: one row a point, numbers separated by
-blanks. Shared by the benches' post scripts; each passes the exception class it reports."""
+# wrdata tables
 import os
 
 import numpy as np

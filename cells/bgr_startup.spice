@@ -1,24 +1,10 @@
-* bgr_startup -- breaks the core's zero-current state and wakes the amplifier's bias.
-* Ports: vdd vss pg na kick.
-*
-* Two independent functions, each static (no capacitor, no one-shot), so each re-arms
-* whenever its condition is lost and does not depend on how fast VDD rises:
-* 1. Core: pg is pulled low while Q1 does not conduct. The test is na against r, the
-*    emitter of a replica pnp fed by I/29 (a copy of the branch current) plus a small
-*    fixed current. na > r only when Q1 carries more than about 1/29 of the branch current;
-*    below half of nominal at -40 C neither pnp conducts and na = I R1 < r, so the pull-down
-*    stays on through the dead zone instead of releasing at a fraction of the current.
-*    na is sensed by a gate only.
-* 2. Amplifier bias: kick is the bias cell's NMOS diode node. While that cell carries no
-*    current, kick sits near 0 V, s1 is pulled high and an NMOS follower lifts kick; once
-*    the cell carries its 0.25 uA, its own diode voltage turns the sense device on, s1 falls
-*    and the follower is off. This is sensed apart from Q1, so a dead bias cell is woken
-*    even while Q1 conducts.
-* Static current when released: 0.38 uA at 27 C, 0.23 to 0.64 uA over the corners (the
-* weak string's current rises with VDD: over the plan's 0.5 uA at fast process, 1.98 V).
+* bgr_startup start-up and bias wake-up
+* Both functions are static, with no capacitor or one-shot, so each re-arms whenever its
+* condition is lost, however slowly VDD rises. The core is released only once Q1 conducts,
+* never at a fraction of the current, because below half the current neither pnp conducts.
 .subckt bgr_startup vdd vss pg na kick
 
-* --- always-on weak current Iw (about 65 nA at 27 C) ---
+* weak current Iw, about 65 nA
 * eight pfet_01v8 W = 0.42, L = 20 in series, gates on vss: a long resistor-like
 * device; the only current that flows before anything else has started
 xw1 vdd vss w1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -34,7 +20,7 @@ xwn wn wn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.
 xwm pw wn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwp pw pw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- 1. core start: na against the replica emitter r ---
+* core start, na against replica r
 * replica: two W = 0.42, L = 20 in series, 1/29 of M1 (three strings of 4/20 + 4/20),
 * gate on pg
 xmr1 rm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,10 +40,10 @@ xc4 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xiv st c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiu st pw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pull-down: W = 2, L = 0.5 sinks tens of uA with st at vdd, far more than the
-* amplifier's 3 uA output source, so pg falls and the mirror turns fully on
+* amplifier's 1 uA output source, so pg falls and the mirror turns fully on
 xpd pg st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- 2. amplifier bias wake-up, sensed on kick itself ---
+* amplifier bias wake-up on kick
 * sense: the bias cell's own diode size, so it carries about 0.25 uA once the cell runs,
 * four times what the pull-up gives
 xks s1 kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,10 +1,11 @@
 # Design failures
 
-Each failure met while designing visbgr: what failed, its cause, its fix. Every figure is
-from the schematic (estimated wire loads). Figures of the failing circuits come from
-`signoff sim` or hand ngspice runs at the corner named, on the cells of that time. Figures
-of the present circuit ("now reads", "keep 100 of 100") come from `signoff run` in `.ci/run`
-on a clean clone of commit 353131c.
+Each failure met while designing visbgr: what failed, its cause, its fix. Notes 1 to 6 come
+from the schematic with estimated wire loads: failing circuits from `signoff sim` or hand
+ngspice runs at the corner named, "now reads" from `signoff run` in `.ci/run` on a clean clone
+of commit 353131c. Notes 7 to 9 come from `signoff sim` and hand ngspice runs on the
+schematic (wire loads removed from the drawn blocks) at the corner named, on the cells of
+that attempt; the figures of the final circuit are those of the README.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
@@ -78,3 +79,52 @@ on a clean clone of commit 353131c.
   a side. The in-circuit offset is now about 1.05 mV sigma (40-sample DC Monte
   Carlo, 27 C). The yield runs at the tt, ss and ff processes keep 100 of 100 samples
   within 5 % at -40 and 125 C (VREF sigma about 10 mV, signoff run, schematic).
+
+## 7. The input pair in triode at fs, 125 C, 1.62 V
+- **Failed:** with the fs_hot corner locked, the loop bench read a DC loop gain of 59.7 dB,
+  psrr 27.8 dB at 10 kHz and at DC, drift 122.8 ppm/C and VREF 0.589 V (signoff sim at
+  fs_hot, commit ecaf89c).
+- **Cause:** this kit's fs section has fast PMOS and slow NMOS. At 125 C the taps fall to
+  0.33 V, the pair's source sits at 0.84 V and the NMOS load's VGS is 0.62 V (W/L = 3/20,
+  2.7 uA a side, Vov 0.24 V), so the pair kept 0.21 V of VSD against a VDSAT of 0.20 V
+  (hand `.op`). Its output conductance made the first stage's gain about 8. The Ahuja
+  buffer's sources sat in triode too (VSD 0.29 V against 0.31 V): at fs, 125 C the PMOS
+  units are in strong inversion, and the common-gate devices shared their gate pb.
+- **Attempt 1:** load and second-stage fingers W = 3 to W = 6 at L = 20. The load's VGS
+  fell by 84 mV and fs_hot read 75.1 dB of loop gain and 43.4 dB of rejection. The start-up
+  then cycled at ss_cold and ff_cold (settle_us = 300, the dc bench at ss_cold read
+  1.013 V): the second stage's gate area on o1 doubled, o1 slewed late, pg overshot into the
+  core's dead zone and the start-up fired again (the mode of note 5).
+- **Attempt 2:** second stage back to six W = 3 fingers with a 6-unit PMOS load, at the
+  load's current density. Start-up settled at every corner, but fs_hot read 39.5 dB of
+  rejection at 10 kHz and 39.9 dB at DC.
+- **Attempt 3:** the common-gate devices on their own gate pc, a quarter-size PMOS diode
+  fed one unit, about one Vov under pb, and L = 1 to 4 for output resistance. The buffer's
+  sources then kept 0.46 V of VSD at fs_hot, and rejection at 10 kHz rose to 54 to 63 dB
+  at four corners, but fs_hot still read 40.3 dB (40.6 dB at DC). See note 8.
+
+## 8. Supply rejection at fs, 125 C set at DC by the pair's body
+- **Failed:** after note 7's attempts, psrr at fs_hot equalled its DC value (40.6 dB): no
+  loop gain was short at 10 kHz, the error was there at DC.
+- **Cause:** an AC run with VDD split between the blocks put the whole error in the
+  amplifier: 0.86 mV of input error per volt of VDD at fs_hot against 0.037 mV/V at tt.
+  Replacing pb by an ideal copy of VDD changed nothing; taking the pair's bulk to a quiet
+  supply cut it to 0.022 mV/V. The pair's n-well on VDD moves its threshold, and with the
+  pair near triode the first stage turns that common-mode step into an input error.
+- **Tried:** the pair's bulk on its source cs. The body effect then no longer lifted cs and
+  the pair fell back into triode (VSD 0.17 V, VREF 0.563 V at fs_hot); rejection at 10 kHz
+  fell to 35 to 41 dB at every corner, so the bulk stays on VDD.
+- **Fix:** more VSD for the pair, so the first stage rejects the common mode. The taps moved
+  from k = 2/3 to 3/4 (fs_hot 45.6 dB), then the load went to W/L = 12/20 with a 3-unit
+  second stage at its density (o1 keeps the small gate area of attempt 2): 50.2 dB at
+  fs_hot and 48.9 to 62.1 dB at the locked corners. The crossing sweep then found 42.0 dB at
+  sf, low R and C, -40 C, 1.62 V, where k = 3/4 leaves the tail 0.12 V of VSD; k = 17/24
+  (7 : 17 units) balances the two ends: 45.9 dB there and 47.9 dB at fs_hot (schematic,
+  crossing sweep), 51.4 dB at fs_hot on the extracted core.
+
+## 9. The rejection path at 10 kHz
+- **Found:** with the first stage out of triode, the rejection at 10 kHz follows the loop
+  gain left there, as the review expected. At tt the psrr bench reads 76 dB at DC and 51 dB
+  at 10 kHz on the schematic and 57 dB on the extracted core. At fs_hot the DC floor (49 to 51 dB) sets it.
+- **Fix:** none beyond note 8. A smaller Cc would raise the loop gain at 10 kHz, but the
+  gain margin (12 dB at ss_cold) and the start-up at -40 C limit it.
