@@ -3,14 +3,15 @@
 A 0.6 V current-mode (Banba) bandgap reference for the sensor ADC of an industrial and
 automotive monitoring chip, on SKY130: VDD 1.62 to 1.98 V, -40 to 125 C, 5 pF of ADC
 reference input on VREF. Its headline is yield at low supply without trim. Its error
-amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on taps at two
-thirds of VEB, and Ahuja compensation: Cc returns through a common-gate current buffer, so
+amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on taps at
+17/24 of VEB, and Ahuja compensation: Cc returns through a common-gate current buffer, so
 there is no right-half-plane zero and no nulling resistor to drift over corners.
 
-Status: the whole circuit is built as transistors. Every row of the specification is met
-on the schematic (with estimated wire loads) at the five locked corners and over mismatch,
-except the model's agreement: the model is not built yet. The core is not drawn yet either.
-What is open is listed in `signoff/pending`, with reasons.
+The whole circuit is built as transistors, and the core (`bgr_core`) is drawn by a
+klayout.db script, DRC and LVS clean, and extracted. Every locked row is met at the five
+corners on the extracted core with the start-up as a schematic, except the model's
+agreement: the model is not built yet. What is open is listed in `signoff/pending`, with
+reasons.
 
 ## Block diagram
 
@@ -27,47 +28,69 @@ What is open is listed in `signoff/pending`, with reasons.
       VSS    VSS  VSS       (5 pF on VREF)              own beta-multiplier bias (kick)
 ```
 
-VREF = (R2/R1)·VEB1 + (R2/R0)·VT·ln 8. R1 is split 8 : 16 units, so the taps sit at
-k = 2/3 of VEB (0.30 to 0.57 V), where the lvt pair has headroom from 1.62 V. Cells, one
+VREF = (R2/R1)·VEB1 + (R2/R0)·VT·ln 8. R1 is split 7 : 17 units, so the taps sit at
+k = 17/24 of VEB (0.31 to 0.61 V), where the lvt pair has headroom from 1.62 V. Cells, one
 `.subckt` a file: `cells/visbgr.spice` (top) over `bgr_core` (mirror, amplifier, resistors,
 pnp array) and `bgr_startup`.
 
+## Ports
+
+| Block | Ports |
+|---|---|
+| `visbgr` | `vdd vss vref` |
+| `bgr_core` | `vdd vss out pg vref na kick` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
+| `bgr_mirror` | `vdd pg na nb vref` |
+| `bgr_amp` | `vdd vss inp inn out kick` (inp = tb, inn = ta) |
+| `bgr_res` | `vss na ta nb tb ne vref` |
+| `bgr_pnp` | `vss na ne` |
+| `bgr_startup` | `vdd vss pg na kick` |
+
 ## Results
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
-|---|---|---|---|---|---|---|---|---|
-| Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss, ff | 1.00 |  |  | of samples | ≥ 0.95 | schematic | CI run of commit 353131c |
-| Phase margin of the loop | 5 corners, 5 pF on VREF, broken at the amplifier output | 79.8 |  | 87.6 | deg | ≥ 55 | schematic | CI run of commit 353131c |
-| Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % of final | 46.5 |  | 67.8 | us | ≤ 100 | schematic | CI run of commit 353131c |
-| Start-up of every yield sample | the 600 yield samples | 45.0 |  | 79.1 | us | ≤ 100 (project) | schematic | CI run of commit 353131c |
-| Drift, box method | -40 to 125 C, 5 corners | 27.5 |  | 28.1 | ppm/C | ≤ 60 | schematic | CI run of commit 353131c |
-| Supply rejection at 10 kHz | 5 corners | 41.8 |  | 44.9 | dB | ≥ 40 | schematic | CI run of commit 353131c |
-| Supply current | tt, 1.8 V, 27 C |  | 15.7 |  | uA | ≤ 25 | schematic | CI run of commit 353131c |
-| VREF | tt, 1.8 V, 27 C |  | 0.6011 |  | V | 0.594 to 0.606 | schematic | CI run of commit 353131c |
-| VREF | 5 corners, no mismatch | 0.5977 |  | 0.6011 | V | 0.588 to 0.612 | schematic | CI run of commit 353131c |
-| DC loop gain | 5 corners | 77.2 |  | 83.8 | dB | ≥ 60 (project) | schematic | CI run of commit 353131c |
-| VREF after a 10 ms supply ramp | 5 corners | 0.5977 |  | 0.6011 | V | 0.588 to 0.612 (project) | schematic | CI run of commit 353131c |
-| Recovery from a 30 us dip of VDD to 0.5 V | 5 corners, to within 1 % | 11.9 |  | 33.7 | us | ≤ 100 (project) | schematic | CI run of commit 353131c |
-| Offset gain dVREF/dVos | 5 corners, known offset source at the amplifier input | 8.96 |  | 8.99 | V/V | printed (stretch) | schematic | CI run of commit 353131c |
-| Tap ratio k = v(ta)/v(na) | 5 corners |  | 0.667 |  |  |  | schematic | CI run of commit 353131c |
-| Yield within 3 % | as the 5 % yield | 0.89 |  | 0.95 | of samples | ≥ 0.95 (stretch) | schematic | CI run of commit 353131c |
-| Output noise at 1 kHz | tt, .noise |  | 1.51 |  | uV/rtHz | ≤ 1 (stretch) | schematic | CI run of commit 353131c |
-| Model agreement | 5 corners |  |  |  | mV | ≤ 2 | not built | none |
+@@RESULTS@@
 
-Every figure comes from the schematic, with junction areas and estimated wire loads; none
-comes yet from an extracted layout or from the model. "CI run of commit 353131c" is
-`signoff run signoff/visbgr.toml` in `.ci/run` on a clean clone of that commit (its
-`build/signoff/visbgr/spec/values.csv` and the benches' logs beside it; 221 s on 8 cores,
-tests included). The tap ratio is printed by the offset bench in that run's logs (0.6667
-at all five corners). Supply rejection at 10 kHz sits 2 to 5 dB above its row and under
-the plan's 46 dB target; the same run's psrr logs give 56 to 83 dB at DC. Which path limits
-it at 10 kHz is not analysed yet.
+## Layout
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+`make layout` draws `bgr_core` from `layout/bgr_core.py`: the pnp array as a 3 x 3 common
+centroid (Q1 in the centre) in a ring of 16 dummies, the resistor units in two
+interdigitated rows with end dummies and the tap capacitors beside them, the mirror as one
+column with M1 to M3 interleaved between dummies, and the amplifier with its pair in common
+centroid, its load mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit
+in one row over a channel of met2 tracks, one a net, wired by straight met3 drops. Each
+device is drawn by Magic's own sky130 generator (`layout/devices.tcl`). The PNG above is
+made by `make layout` (`layout/png.py`); the GDS is never committed.
+
+## How figures are measured
+
+| Figure | Bench | How |
+|---|---|---|
+| `dc.vref`, `dc.idd_ua` | dc | 10 us supply ramp, VREF and supply current averaged over 250 to 300 us |
+| `yield.vref`, `in5pct`, `in3pct`, `settle_us` | yield | the start-up transient, one mismatch sample a run; the final value is the mean of the last 20 us; in5pct is 1 when it is within 30 mV of 0.6 V, in3pct within 18 mV |
+| `startup.settle_us` | startup | 10 us ramp to the supply, 300 us run; the final value is the time-weighted mean of the last 20 us; the last time VREF is more than 1 % from it, interpolated between samples; the run's length when the final value is more than 30 mV from 0.6 V |
+| `rampdip.vref_ramp`, `settle_us`, `vref` | rampdip | 10 ms ramp; VREF over 10.4 to 10.5 ms; then a 30 us dip to 0.5 V, settling measured from the dip's end as for startup |
+| `loop.pm_deg`, `ugf_hz`, `gm_db`, `dc_gain_db` | loop | double injection between out and pg (Tian): T = (Tv·Ti − 1)/(Tv + Ti + 2); the phase margin is 180 deg plus the phase of T at the highest crossing of unity, the smallest where there are several; a phase lead at the crossing is an error, not a margin |
+| `loop.core_pole_hz` | loop | the −3 dB point of the core's transfer from pg to the tap difference |
+| `drift.tc_ppm`, `vmin`, `vmax` | drift | `.dc temp -40 125 5`; (max − min)/(mean × 165 C); the sweep must cover -40 to 125 C in steps of at most 5 C |
+| `psrr.psrr_10k_db`, `psrr_dc_db` | psrr | AC from the supply to VREF at 10 kHz and at 1 Hz |
+| `noise.vn_1k_uv` | noise | `.noise` at 1 kHz, output density at VREF |
+| `offset.offset_gain`, `tap_ratio` | offset | a known offset source in series with the amplifier's inverting input, swept over ±2 mV; k = v(ta)/v(na) |
+| `bgr_core.area_um2` | signoff lvs | the drawn core's bounding box |
+
+Every bench that rests on an operating point (loop, psrr, noise, offset, drift) prints the
+VREF of that point, and prints its figure only when that VREF is within 5 % of 0.6 V. A
+zero-current point would otherwise read as perfect rejection and no noise.
 
 ## Commands
 
 - `make` runs the main bench (dc) at the typical corner and prints VREF and the supply current.
 - `make check` is what CI runs (`.ci/run` installs the Python packages first): the tests
-  (`pytest`), then `signoff run signoff/visbgr.toml`.
+  (`pytest`), `make layout`, then `signoff run` on every configuration in `signoff/`
+  (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit).
+- `make layout` writes `build/gds/bgr_core.gds` and `doc/bgr_core_layout.png`.
+- `make crossings` runs dc, loop, psrr and startup at every crossing of process, resistor and
+  capacitor corner, temperature and supply, and writes `doc/crossings.md`.
 - `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing.
 
 The project needs `signoff`, the sign-off command of this workplace; `.ci/run` checks that
@@ -80,7 +103,8 @@ off. While rows or parts stand in `signoff/pending`, the best it can say is SIGN
 | Path | What |
 |---|---|
 | `cells/` | the circuit, one block a file, each size with its reason |
-| `benches/` | ngspice decks (dc, yield, startup, rampdip, loop, drift, psrr, noise, offset) and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`) |
-| `signoff/` | `visbgr.toml` (benches, the project's own rows, faults), the locked limits' copy, `pending` |
-| `tests/` | pytest: the measurement scripts against known answers, the benches at the zero-current state, the loop probe; `faults/` holds the planted fault |
-| `docs/` | `failures.md` (each design failure, its cause and fix), `design-review.md` (the review's findings and what covers each) |
+| `benches/` | ngspice decks and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`); `crossings.toml` and `crossings.py` for the crossing sweep |
+| `layout/` | `bgr_core.py` (the layout script), `devices.tcl` (device cells), `png.py` |
+| `signoff/` | `visbgr.toml` and `bgr_core.toml`, the locked limits' copies, `pending` |
+| `tests/` | pytest: the measurement scripts against known answers, the benches at the zero-current state, the loop probe; `faults/` holds the planted faults |
+| `doc/` | `failures.md` (each design failure, its cause and fix), `design_review.rst` (the review's findings and what covers each), `crossings.md`, the layout picture |
