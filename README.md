@@ -47,7 +47,52 @@ pnp array) and `bgr_startup`.
 
 ## Results
 
-@@RESULTS@@
+Figures from two runs of commit 45b444e. "Extracted" is the CI run (`.ci/run` on a clean
+clone, `signoff run signoff/visbgr.toml`): the core is simulated from its layout, extracted
+by Magic with wiring capacitance, and the start-up (`bgr_startup`) from its schematic.
+Signoff's own tables label these figures "schematic", because it names a netlist
+schematic whenever any listed cell still is one. "Schematic" is `signoff sim
+signoff/visbgr.toml ... --schematic` on the same commit at the five locked corners, with
+no wire loads inside the drawn blocks. Each cell gives the worst value and its corner.
+
+| Parameter | Conditions | Schematic | Extracted core | Limit |
+|---|---|---|---|---|
+| Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot | 1.00 in every group | 1.00 in every group | ≥ 0.95 |
+| Phase margin | 5 corners, 5 pF on VREF | 73.4 deg (ff_cold) | 72.2 deg (ff_cold) | ≥ 55 deg |
+| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | | 72.2 deg (ff_cold) | ≥ 55 deg |
+| Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 64.4 us (ss_cold) | 68.5 us (ss_cold) | ≤ 100 us |
+| Drift, box method | -40 to 125 C, 5 corners | 28.9 ppm/C (ff_cold) | 28.9 ppm/C (ff_cold) | ≤ 60 ppm/C |
+| Supply rejection at 10 kHz | 5 corners | 47.9 dB (fs_hot) | 51.4 dB (fs_hot) | ≥ 40 dB (plan: 46) |
+| Supply current | tt, 1.8 V, 27 C | 13.6 uA | 13.6 uA | ≤ 25 uA |
+| VREF | tt, 1.8 V, 27 C | 0.6003 V | 0.6003 V | 0.594 to 0.606 V |
+| VREF | 5 corners, no mismatch | 0.5971 V (ff_cold) | 0.5971 V (ff_cold) | 0.588 to 0.612 V |
+| Start-up of every yield sample | the 800 yield samples | 68.6 us (ss_cold, -40 C) | 72.9 us (ss_cold, -40 C) | ≤ 100 us (project) |
+| DC loop gain | 5 corners | 81.2 dB (fs_hot) | 81.2 dB (fs_hot) | ≥ 60 dB (project) |
+| VREF over the drift sweep | 5 corners | 0.5971 to 0.6011 V | 0.5971 to 0.6011 V | 0.57 to 0.63 V (project) |
+| VREF after a 10 ms supply ramp | 5 corners | 0.5971 V (ff_cold) | 0.5971 V (ff_cold) | 0.588 to 0.612 V (project) |
+| Recovery from a 30 us dip of VDD to 0.5 V | 5 corners, to within 1 % | 43.0 us (ff_cold) | 28.4 us (ss_cold) | ≤ 100 us (project) |
+| Offset gain dVREF/dVos | 5 corners | 8.44 to 8.45 V/V | 8.44 to 8.45 V/V | printed |
+| Tap ratio k = v(ta)/v(na) | 5 corners | 0.708 | 0.708 | |
+| Yield within 3 % | as the 5 % yield | 0.96 to 0.99 | 0.94 to 0.96 | ≥ 0.95 (stretch) |
+| Output noise at 1 kHz | tt, .noise | 1.44 uV/rtHz | 1.44 uV/rtHz | ≤ 1 (stretch) |
+| Model agreement | 5 corners | not built | not built | ≤ 2 mV |
+| Core area | `bgr_core.area_um2` | | 64 231 um² (508.8 x 126.2 um) | reported |
+
+VREF sigma over the 100 mismatch samples of each yield group, in mV (computed from each
+sample's `vref` in the same runs; the plan's budget is 7.5 mV):
+
+| Group | tt | ss_cold | fs_hot | ff_hot |
+|---|---|---|---|---|
+| -40 C, schematic | 8.56 | 8.84 | 8.47 | 8.42 |
+| 125 C, schematic | 7.88 | 8.03 | 7.88 | 7.80 |
+| -40 C, extracted | 8.93 | 9.19 | 8.83 | 8.80 |
+| 125 C, extracted | 8.18 | 8.33 | 8.16 | 8.10 |
+
+`make crossings` runs dc, loop, psrr and startup at every process crossed with both
+resistor and capacitor corners, both temperature ends and both supplies, on the extracted
+core. Every row holds in all 40 cases of each bench; the one miss of the plan's 46 dB rejection
+target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.md` and in
+`signoff/pending`.
 
 ## Layout
 

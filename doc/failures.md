@@ -128,3 +128,21 @@ that attempt; the figures of the final circuit are those of the README.
   at 10 kHz on the schematic and 57 dB on the extracted core. At fs_hot the DC floor (49 to 51 dB) sets it.
 - **Fix:** none beyond note 8. A smaller Cc would raise the loop gain at 10 kHz, but the
   gain margin (12 dB at ss_cold) and the start-up at -40 C limit it.
+
+## 10. VREF sigma over the plan's 7.5 mV budget
+- **Failed:** after notes 7 and 8, VREF sigma over the yield runs reads 7.8 to 8.8 mV on the
+  schematic and 8.1 to 9.2 mV on the extracted core (README), against a budget of 7.5 mV.
+  Every group keeps 100 of 100 samples within 5 %.
+- **Cause:** 100-sample runs at tt, 27 C, 1.62 V (schematic, same seeds) with one part
+  enlarged at a time put most of the spread in the amplifier: the base read 8.26 mV; the pair
+  at twice its area 7.41 mV; the Ahuja buffer's sources at four times their area (two
+  W = 32, L = 20 in series) 6.97 mV; the load mirror at four times its area (two W = 24,
+  L = 20 in series) 7.28 mV. Roughly 5 mV each comes from the pair, the buffer sources and
+  the load.
+- **Tried, not kept:** the pair at twice its area dropped psrr_10k to 33.8 to 37.2 dB at the
+  five corners with DC unchanged (49 to 87 dB), and Ct at 62 x 62 um did not restore it. The
+  larger buffer sources slowed the start-up at ss_cold to 146 us; the larger load did the
+  same (191 us) and left VREF at 0.758 V at ff_cold; both together failed four rows. Each
+  was a `signoff sim --schematic` at the five corners.
+- **Left open:** the budget is the plan's, not a row, so it is recorded here and in the
+  pending yield_3pct stretch row.
