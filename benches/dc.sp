@@ -1,6 +1,4 @@
-visbgr dc -- settled VREF and supply current after power-up
-* The operating point is taken from a power-up transient, not from .op: a failed
-* operating point can sit at the zero-current state and would read as a valid one.
+visbgr dc: settled VREF and supply current
 .include ../cells/visbgr.spice
 xdut vdd 0 vref visbgr
 * real edge: 10 us ramp from 0; signoff sets {vdd}

@@ -1,7 +1,4 @@
-visbgr loop gain: double injection at the amplifier output, 5 pF on VREF
-* The loop is broken between the amplifier output out (driving side) and the mirror gates pg
-* (loaded side). post = "python3 benches/loop_pm.py" reads the three files written below; its
-* docstring derives T = (Tv*Ti - 1) / (Tv + Ti + 2) for this probe's orientation.
+visbgr loop: double injection between out and pg
 .include ../cells/bgr_core.spice
 .include ../cells/bgr_startup.spice
 

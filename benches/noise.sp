@@ -1,7 +1,4 @@
-visbgr noise -- output noise density of VREF at 1 kHz, from .noise
-* Small-signal noise around the DC operating point (ngspice's devices are silent in a
-* transient). vref_op is printed, and the noise figure only when vref_op is within 5 %
-* of 0.6 V: the zero-current state has almost no noise and would read as a pass.
+visbgr noise: VREF density at 1 kHz
 .include ../cells/visbgr.spice
 xdut vdd 0 vref visbgr
 vsup vdd 0 dc {vdd} ac 1

@@ -1,10 +1,4 @@
-visbgr offset -- offset gain: VREF per volt of amplifier input offset, and the tap ratio k
-* The core is built here from its blocks so that a known offset source sits in series
-* with the amplifier's inverting input (ta side): v(inn) = v(ta) + vos. A .dc sweep of
-* vos over -2 .. +2 mV around the operating point gives dVREF/dVos, the factor by which
-* the amplifier's offset reaches VREF (about 9 V/V planned; 6 V/V with no tap). The tap
-* ratio k = v(ta)/v(na) is printed too: it costs 1/k in this gain.
-* Figures are printed only when VREF at vos = 0 is within 5 % of 0.6 V.
+visbgr offset: offset gain and tap ratio
 .include ../cells/bgr_core.spice
 .include ../cells/bgr_startup.spice
 vsup vdd 0 {vdd}

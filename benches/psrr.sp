@@ -1,7 +1,4 @@
-visbgr psrr -- supply rejection of VREF at 10 kHz and at DC
-* AC from the supply to VREF around the DC operating point. The point's VREF is printed
-* as vref_op; the rejection figures are printed only when vref_op is within 5 % of 0.6 V,
-* since the zero-current state rejects the supply perfectly and would read as a pass.
+visbgr psrr: supply rejection at 10 kHz and DC
 .include ../cells/visbgr.spice
 xdut vdd 0 vref visbgr
 * {vdd} with a 1 V AC signal; the DC point is the same as the dc bench's

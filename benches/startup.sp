@@ -1,5 +1,4 @@
-visbgr start-up: 10 us supply ramp from 0 to vdd at t = 0, 5 pF on VREF
-* post = "python3 benches/settle.py" reads vref.dat (time in s, VREF in V) and prints settle_us.
+visbgr startup: 10 us ramp, 5 pF on VREF
 .include ../cells/visbgr.spice
 vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref visbgr

@@ -1,6 +1,4 @@
-visbgr yield: the start-up power-up, one mismatch sample a run
-* The same 10 us ramp and 300 us run as startup.sp; post = "python3 benches/settle.py --levels"
-* reads vref.dat and prints vref, in5pct, in3pct and settle_us.
+visbgr yield: power-up, one mismatch sample a run
 .include ../cells/visbgr.spice
 vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref visbgr

@@ -94,6 +94,15 @@ core. Every row holds in all 40 cases of each bench; the one miss of the plan's 
 target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.md` and in
 `signoff/pending`.
 
+## Offset
+
+An input offset Vos of the amplifier moves VREF by the offset gain, 8.44 V/V with the taps at
+k = 17/24 (about 6.0 V/V with no tap). The spread of VREF is set mostly by the
+amplifier: runs with one part enlarged at a time (doc/failures.md, note 10) give roughly
+5 mV of VREF sigma each to the input pair (960 um² a side), the Ahuja buffer's sources and
+the NMOS load mirror. What is left for the mirror M1 to M3, the resistor ratios and the pnp
+array is small by difference.
+
 ## Layout
 
 ![bgr_core layout](doc/bgr_core_layout.png)
