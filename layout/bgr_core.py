@@ -37,25 +37,25 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def stack(cell, x, y, lower, cut, upper, cut_size, pad):
+    square(cell, lower, x, y, pad)
+    square(cell, cut, x, y, cut_size)
+    square(cell, upper, x, y, pad)
+
+
 def via12(cell, x, y):
     # via1 0.15 (via.1a), met1 0.32 pad (m1 enclosure), met2 0.32 pad (m2.4_a)
-    square(cell, M1, x, y, 0.32)
-    square(cell, VIA1, x, y, 0.15)
-    square(cell, M2, x, y, 0.32)
+    stack(cell, x, y, M1, VIA1, M2, 0.15, 0.32)
 
 
 def via23(cell, x, y):
     # via2 0.2 (via2.1a), met2 0.4 and met3 0.4 pads (enclosures 0.085 / 0.065 incl. ends)
-    square(cell, M2, x, y, 0.4)
-    square(cell, VIA2, x, y, 0.2)
-    square(cell, M3, x, y, 0.4)
+    stack(cell, x, y, M2, VIA2, M3, 0.2, 0.4)
 
 
 def via34(cell, x, y):
     # via3 0.2 (via3.1), met3 0.4 and met4 0.4 pads
-    square(cell, M3, x, y, 0.4)
-    square(cell, VIA3, x, y, 0.2)
-    square(cell, M4, x, y, 0.4)
+    stack(cell, x, y, M3, VIA3, M4, 0.2, 0.4)
 
 
 def licon_m1(cell, x, y):
