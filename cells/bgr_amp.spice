@@ -18,7 +18,7 @@ xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po_0p69 l=44
 xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po_0p69 l=44
 xrb8 rb7 rb8 vss sky130_fd_pr__res_high_po_0p69 l=44
 xrb9 rb8 vss vss sky130_fd_pr__res_high_po_0p69 l=44
-* PMOS unit: VSG 0.49 to 0.85 V, 0.2 V left for each source at 1.62 V
+* PMOS unit: VSG 0.49 to 0.85 V; the tail keeps 0.23 V of VSD at ss, -40 C, 1.62 V
 xbp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp1 kick pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -50,7 +50,7 @@ xpb3 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.5
 xpb4 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * load mirror
-* W/L = 12/20: VGS 0.48 V at fs, 125 C leaves the pair 0.38 V of VSD; 960 um2 a side for offset
+* W/L = 12/20: VGS 0.48 V at fs, 125 C leaves the pair 0.36 V of VSD; 960 um2 a side for offset
 xla1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xla2 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xla3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -72,7 +72,7 @@ xcgo o1 pc xo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 * to ground through Cc, turn the common-gate device off and leave the loop uncompensated.
 xkd vdd vdd xd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xko vdd vdd xo vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cc, 60 x 60 um (7.2 pF): crossover 70 to 130 kHz; top plate on xo
+* Cc, 60 x 60 um (7.2 pF): crossover 65 to 140 kHz; top plate on xo
 xcc xo out sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * second stage
@@ -87,7 +87,7 @@ xn2f nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 
 xnc out vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvcp vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* load, 3 units (1.1 uA at 27 C): slow enough that out stops short of the core's dead zone
+* load, 3 units (0.8 uA at 27 C): the load mirror's density on six W = 3 fingers
 xp2a out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2c out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
