@@ -146,3 +146,16 @@ that attempt; the figures of the final circuit are those of the README.
   was a `signoff sim --schematic` at the five corners.
 - **Left open:** the budget is the plan's, not a row, so it is recorded here and in the
   pending yield_3pct stretch row.
+
+## 11. Rejection under the plan's target at sf, -40 C, 1.62 V
+- **Failed:** the crossing sweep reads 45.5 dB at 10 kHz at sf, low R and C, -40 C, 1.62 V on
+  the extracted core (doc/crossings.md), under the plan's 46 dB; the row's 40 dB holds.
+- **Cause:** slow PMOS at -40 C. The pair's VSG is 0.88 V (its n-well on VDD adds 65 mV of
+  threshold), so its source sits at 1.44 V and the tail keeps 0.18 V of VSD against a VDSAT of
+  0.16 V (hand `.op`, schematic).
+- **Tried:** k = 3/4 read 42.0 dB there; k = 17/24 reads 45.9 dB (schematic) and 45.5 dB
+  (extracted). A pair of W = 24, L = 10 fingers (same area, lower VSG) read 48.6 dB there,
+  but 45.3 to 47.2 dB at the five locked corners, against 47.9 to 61.9 dB now: the larger
+  drain junctions on the pair's n-well bring more of the supply into o1 and d1 (doubling the
+  pair's fingers, note 10, did the same). Not kept.
+- **Left open:** listed in signoff/pending with its figure.
