@@ -155,7 +155,8 @@ that attempt; the figures of the final circuit are those of the README.
   0.16 V (hand `.op`, schematic).
 - **Tried:** k = 3/4 read 42.0 dB there; k = 17/24 reads 45.9 dB (schematic) and 45.5 dB
   (extracted). A pair of W = 24, L = 10 fingers (same area, lower VSG) read 48.6 dB there,
-  but 45.3 to 47.2 dB at the five locked corners, against 47.9 to 61.9 dB now: the larger
-  drain junctions on the pair's n-well bring more of the supply into o1 and d1 (doubling the
-  pair's fingers, note 10, did the same). Not kept.
+  but 45.3 to 47.2 dB at the five locked corners, against 47.9 to 61.9 dB now. Both changes
+  that grew the pair's junctions on its n-well, which sits on VDD, lowered the 10 kHz
+  rejection (this one and note 10's), so that coupling is the likely path; it was not
+  isolated. Not kept.
 - **Left open:** listed in signoff/pending with its figure.
