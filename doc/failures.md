@@ -3,9 +3,10 @@
 Each failure met while designing visbgr: what failed, its cause, its fix. Notes 1 to 6 come
 from the schematic with estimated wire loads: failing circuits from `signoff sim` or hand
 ngspice runs at the corner named, "now reads" from `signoff run` in `.ci/run` on a clean clone
-of commit 353131c. Notes 7 to 9 come from `signoff sim` and hand ngspice runs on the
+of commit 353131c. Notes 7 to 11 come from `signoff sim` and hand ngspice runs on the
 schematic (wire loads removed from the drawn blocks) at the corner named, on the cells of
-that attempt; the figures of the final circuit are those of the README.
+that attempt, except where a note names the extracted core (the CI run or `make crossings`
+of commit 45b444e); the figures of the final circuit are those of the README.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
