@@ -1,0 +1,18 @@
+visbgr model: pnp VEB against current and temperature
+.include {header}
+
+* one W3p40 unit, as in bgr_pnp
+xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+ie 0 e dc 1u
+
+.control
+set wr_singlescale
+set appendwrite
+save v(e)
+foreach current {currents}
+  alter ie dc = $current
+  dc temp {temps}
+  wrdata {out}.dat v(e)
+end
+.endc
+.end

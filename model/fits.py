@@ -1,0 +1,229 @@
+# visbgr block fits
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from wrdata import read_table  # noqa: E402
+
+PNP_DEGREE = 3          # VEB against ln(I), per temperature
+MIRROR_DEGREE = 2       # ln(I) against drain voltage, per temperature
+RES_TNOM = 30.0         # C, the kit's tnom for res_high_po
+MIN_SAMPLES = 10        # mismatch samples a sigma needs
+OFFSET_LIMIT = 0.02     # V; beyond it the amplifier did not balance
+VEB_RANGE = (0.1, 1.2)  # V, a conducting pnp
+
+
+class FitError(Exception):
+    """A block simulation's output cannot be read or fitted."""
+
+
+def _table(path, columns, what):
+    rows = read_table(str(path), columns, what, FitError)
+    if len(rows) == 0:
+        raise FitError(f"{path}: empty, no {what} rows")
+    return rows
+
+
+def _rising(path, values, what):
+    if len(values) < 2 or np.any(np.diff(values) <= 0):
+        raise FitError(f"{path}: the {what} sweep is out of order (it must rise)")
+
+
+def _blocks(path, rows, count, what):
+    """Split rows into `count` equal sweeps, each with the same rising first column."""
+    if len(rows) % count:
+        raise FitError(f"{path}: {len(rows)} rows do not split into {count} sweeps of {what}")
+    blocks = rows.reshape(count, -1, rows.shape[1])
+    for block in blocks:
+        _rising(path, block[:, 0], what)
+        if np.any(block[:, 0] != blocks[0][:, 0]):
+            raise FitError(f"{path}: the sweeps of {what} differ")
+    return blocks
+
+
+# pnp
+def fit_pnp(path, currents):
+    """Temperatures and per-temperature coefficients of VEB against ln(I / 1 uA).
+
+    The file holds one temperature sweep (temperature, VEB) per current, in the order given.
+    """
+    rows = _table(path, 2, "temperature, VEB")
+    blocks = _blocks(path, rows, len(currents), "temperature")
+    temps = blocks[0][:, 0]
+    veb = blocks[:, :, 1]
+    if np.any(veb < VEB_RANGE[0]) or np.any(veb > VEB_RANGE[1]):
+        raise FitError(f"{path}: VEB outside {VEB_RANGE[0]} to {VEB_RANGE[1]} V: not a conducting pnp")
+    log_current = np.log(np.asarray(currents, dtype=float) / 1e-6)
+    if len(log_current) <= PNP_DEGREE or np.any(np.diff(log_current) <= 0):
+        raise FitError(f"{path}: needs more than {PNP_DEGREE} rising currents, got {list(currents)}")
+    coeffs = np.array([np.polyfit(log_current, veb[:, j], PNP_DEGREE) for j in range(len(temps))])
+    return temps, coeffs
+
+
+# resistors
+def fit_resistors(path, lengths, current=1e-6):
+    """R at 30 C, tc1 and tc2 for each drawn length, from lone resistors on a fixed current."""
+    rows = _table(path, 1 + len(lengths), "temperature, then one voltage per length")
+    _rising(path, rows[:, 0], "temperature")
+    if len(rows) < 3:
+        raise FitError(f"{path}: {len(rows)} temperatures, a quadratic needs 3")
+    fits = {}
+    for column, length in enumerate(lengths, 1):
+        r = rows[:, column] / current
+        if np.any(r <= 0):
+            raise FitError(f"{path}: a resistance of length {length} is not positive")
+        c2, c1, c0 = np.polyfit(rows[:, 0] - RES_TNOM, r, 2)
+        fits[length] = (c0, c1 / c0, c2 / c0)
+    return fits
+
+
+# mirror
+def fit_mirror(path, temp_count, drain=0.6):
+    """Temperatures' pg and per-temperature coefficients of ln(I3 / I3 at `drain`).
+
+    The file holds, per temperature, one sweep of M3's drain: drain, pg, I(M3), I(M2).
+    Returns the coefficients (highest power first, constant term zero) and pg per temperature.
+    """
+    rows = _table(path, 4, "drain, pg, I(M3), I(M2)")
+    blocks = _blocks(path, rows, temp_count, "drain voltage")
+    coeffs, pg = [], []
+    for block in blocks:
+        drains, gate, current = block[:, 0], block[:, 1], block[:, 2]
+        if np.any(current <= 0):
+            raise FitError(f"{path}: M3 carries no current at some drain voltage")
+        c = np.polyfit(drains - drain, np.log(current), MIRROR_DEGREE)
+        c[-1] = 0.0
+        coeffs.append(c)
+        pg.append(gate.mean())
+    return np.array(coeffs), np.array(pg)
+
+
+def read_temperatures(spec):
+    """The temperatures of a 'start stop step' sweep."""
+    start, stop, step = (float(x) for x in spec.split())
+    return np.arange(start, stop + step / 2, step)
+
+
+# amplifier
+def fit_offset(path, temps=None):
+    """Temperatures and the input offset v(inp) - v(inn) at which out meets its level."""
+    rows = _table(path, 5, "temperature, inp, inn, out, level")
+    _rising(path, rows[:, 0], "temperature")
+    if temps is not None and (len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3)):
+        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
+    offset = rows[:, 1] - rows[:, 2]
+    if np.any(np.abs(offset) > OFFSET_LIMIT):
+        raise FitError(f"{path}: an offset of {np.max(np.abs(offset)) * 1e3:.1f} mV: the amplifier did not balance")
+    return rows[:, 0], offset
+
+
+def fit_sigma(values, what):
+    """Standard deviation of mismatch samples; zero means mismatch was off."""
+    values = np.asarray(values, dtype=float).ravel()
+    if len(values) < MIN_SAMPLES or not np.all(np.isfinite(values)):
+        raise FitError(f"{what}: {len(values)} finite samples needed at least {MIN_SAMPLES}")
+    sigma = np.std(values, ddof=1)
+    if not sigma > 1e-9 * max(np.max(np.abs(values)), 1e-30):
+        raise FitError(f"{what}: a sigma of zero over {len(values)} samples: mismatch was off in these runs")
+    return sigma
+
+
+# noise
+def _flicker_white(freq, log_flicker, alpha, log_white):
+    return np.log(np.exp(log_flicker) / freq ** alpha + np.exp(log_white))
+
+
+def fit_noise(path):
+    """Flicker density at 1 Hz (V^2/Hz), its slope alpha, and the white density (V^2/Hz)."""
+    rows = _table(path, 2, "frequency, density")
+    freq, density = rows.T
+    _rising(path, freq, "frequency")
+    if freq[0] <= 0 or np.any(density <= 0):
+        raise FitError(f"{path}: frequencies and densities must be positive")
+    power = density ** 2
+    guess = (np.log(power[0] * freq[0]), 1.0, np.log(power[-1]))
+    (log_flicker, alpha, log_white), _ = curve_fit(_flicker_white, freq, np.log(power), p0=guess)
+    return np.exp(log_flicker), alpha, np.exp(log_white)
+
+
+# whole circuit
+def read_vref(path, temps):
+    """VREF (V) of the transistors' temperature sweep."""
+    rows = _table(path, 2, "temperature, VREF")
+    _rising(path, rows[:, 0], "temperature")
+    if len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3):
+        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
+    return rows[:, 1]
+
+
+def worst_error(model, transistors):
+    """Largest |model - transistors| and the index where it falls."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise FitError(f"model and transistors differ in length ({model.size} and {transistors.size})")
+    error = np.abs(model - transistors)
+    index = int(np.argmax(error))
+    return error[index], index
+
+
+# mismatch samples
+MISMATCH_COLUMNS = ("temperature, inp, inn, out, level, I(M3), I(M2), four units, "
+                    "R0 piece, R2 piece, four pnp")
+
+
+def read_mismatch(path, temps):
+    """One seeded sample of every block, per temperature."""
+    rows = _table(path, 17, MISMATCH_COLUMNS)
+    _rising(path, rows[:, 0], "temperature")
+    if len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3):
+        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
+    vos = rows[:, 1] - rows[:, 2]
+    if np.any(np.abs(vos) > OFFSET_LIMIT):
+        raise FitError(f"{path}: an offset of {np.max(np.abs(vos)) * 1e3:.1f} mV: the amplifier did not balance")
+    return {"vos": vos, "m3": rows[:, 5], "m2": rows[:, 6], "units": rows[:, 7:11],
+            "r0_piece": rows[:, 11], "r2_piece": rows[:, 12], "veb": rows[:, 13:17]}
+
+
+def fit_mismatch(samples, temps):
+    """Sigma of each device error, per temperature where it depends on it.
+
+    Mirror strings: the samples give M2 and M3 against the diode M1, each ratio
+    carrying two strings' errors, so one string's sigma is theirs over sqrt(2).
+    """
+    if len(samples) < MIN_SAMPLES:
+        raise FitError(f"{len(samples)} mismatch samples, at least {MIN_SAMPLES} needed")
+
+    def stack(key):
+        return np.array([s[key] for s in samples])
+
+    def relative(values):
+        return values / values.mean(axis=0) - 1
+
+    vos, m2, m3, veb = stack("vos"), stack("m2"), stack("m3"), stack("veb")
+    sigmas = {"vos": [], "mirror": [], "pnp": []}
+    for index, temp in enumerate(temps):
+        sigmas["vos"].append(fit_sigma(vos[:, index], f"amplifier offset at {temp:g} C"))
+        ratios = np.concatenate([relative(m2[:, index]), relative(m3[:, index])])
+        sigmas["mirror"].append(fit_sigma(ratios, f"mirror ratio at {temp:g} C") / np.sqrt(2))
+        sigmas["pnp"].append(fit_sigma(veb[:, index] - veb[:, index].mean(), f"pnp VEB at {temp:g} C"))
+    sigmas["unit"] = fit_sigma(relative(stack("units")[:, 0].ravel()), "whole resistor unit")
+    sigmas["r0_piece"] = fit_sigma(relative(stack("r0_piece")[:, 0]), "R0 piece")
+    sigmas["r2_piece"] = fit_sigma(relative(stack("r2_piece")[:, 0]), "R2 piece")
+    return sigmas
+
+
+def noise_density(fit, freq):
+    flicker, alpha, white = fit
+    return flicker / np.asarray(freq, dtype=float) ** alpha + white
+
+
+def fraction_within(values, target, tolerance):
+    """Share of values within target x (1 +- tolerance)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FitError("no finite samples to count")
+    return np.mean(np.abs(values - target) <= tolerance * target)
