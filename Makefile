@@ -6,8 +6,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/visbgr.toml
 BENCH  ?= dc
 CORNER ?= tt
+RUN    ?= build/signoff/visbgr/spec
+LABEL  ?=
 
-.PHONY: all check test signoff sim layout devices crossings
+.PHONY: all check test signoff sim layout devices crossings plots
 
 all:
 	signoff sim $(CONFIG) dc --corner tt
@@ -22,7 +24,7 @@ devices:
 
 layout: devices
 	$(KLAYOUT_PYTHON) layout/bgr_core.py core
-	$(KLAYOUT_PYTHON) layout/png.py build/gds/bgr_core.gds doc/bgr_core_layout.png
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,3 +39,7 @@ check: test signoff
 # dc, loop, psrr and startup at every crossing of process, R and C, temperature and supply
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# the datasheet's plots from a run's spec folder; LABEL names its source and run
+plots:
+	$(PYTHON) doc/plots/plots.py --run $(RUN) --label "$(LABEL)"

@@ -10,6 +10,7 @@ op
 let vref_op = v(vref)
 echo "vref_op = $&vref_op"
 ac dec 20 1 1e6
+wrdata psrr.dat v(vref)
 let rej = -db(v(vref))
 meas ac rej10k find rej at=10e3
 meas ac rejdc find rej at=1

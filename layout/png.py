@@ -10,7 +10,7 @@ ROOT = os.path.dirname(HERE)
 WIDTH = 800
 
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "bgr_core.gds")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "bgr_core_layout.png")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "plots", "bgr_core_layout.png")
 print(f"bgr_core png: reading {gds}")
 
 # load the layout with the kit's colours, every level shown

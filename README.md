@@ -94,6 +94,18 @@ core. Every row holds in all 40 cases of each bench; the one miss of the plan's 
 target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.md` and in
 `signoff/pending`.
 
+## Curves
+
+The curves below are drawn by `make plots` from the spec folder of one sign-off run. The
+line under each plot names the netlist and the run it comes from. Once the model bench has
+written its samples, the yield plot draws the model's 5000-sample estimate over each histogram.
+
+![VREF over temperature](doc/plots/vref_temp.png)
+![Loop gain at the corner of the lowest phase margin](doc/plots/loop.png)
+![Supply rejection](doc/plots/psrr.png)
+![Start-up](doc/plots/startup.png)
+![VREF of the yield samples](doc/plots/yield.png)
+
 ## Offset
 
 An input offset Vos of the amplifier moves VREF by the offset gain, 8.44 V/V with the taps at
@@ -105,7 +117,7 @@ array is small by difference.
 
 ## Layout
 
-![bgr_core layout](doc/bgr_core_layout.png)
+![bgr_core layout](doc/plots/bgr_core_layout.png)
 
 `make layout` draws `bgr_core` from `layout/bgr_core.py`: the pnp array as a 3 x 3 common
 centroid (Q1 in the centre) in a ring of 16 dummies, the resistor units in two
@@ -142,10 +154,14 @@ zero-current point would otherwise read as perfect rejection and no noise.
 - `make check` is what CI runs (`.ci/run` installs the Python packages first): the tests
   (`pytest`), `make layout`, then `signoff run` on every configuration in `signoff/`
   (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit).
-- `make layout` writes `build/gds/bgr_core.gds` and `doc/bgr_core_layout.png`.
+- `make layout` writes `build/gds/bgr_core.gds` and `doc/plots/bgr_core_layout.png`.
 - `make crossings` runs dc, loop, psrr and startup at every crossing of process, resistor and
   capacitor corner, temperature and supply, and writes `doc/crossings.md`.
 - `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing.
+- `make plots RUN=build/signoff/visbgr/spec LABEL="extracted core, CI run of 971d424"` draws
+  the curves above into `doc/plots/` from a run's spec folder. `LABEL` must name the netlist
+  and the run, because it is printed on every plot. The psrr bench's `psrr.dat` and every
+  other curve must be in that folder, or nothing is drawn.
 
 The project needs `signoff`, the sign-off command of this workplace; `.ci/run` checks that
 it is installed, with ngspice, Magic, Netgen, KLayout and the sky130A kit under
@@ -161,4 +177,4 @@ off. While rows or parts stand in `signoff/pending`, the best it can say is SIGN
 | `layout/` | `bgr_core.py` (the layout script), `devices.tcl` (device cells), `png.py` |
 | `signoff/` | `visbgr.toml` and `bgr_core.toml`, the locked limits' copies, `pending` |
 | `tests/` | pytest: the measurement scripts against known answers, the benches at the zero-current state, the loop probe; `faults/` holds the planted faults |
-| `doc/` | `failures.md` (each design failure, its cause and fix), `design_review.rst` (the review's findings and what covers each), `crossings.md`, the layout picture |
+| `doc/` | `failures.md` (each design failure, its cause and fix), `design_review.rst` (the review's findings and what covers each), `crossings.md`, `plots/` (the plots' script, the curves and the layout picture) |
