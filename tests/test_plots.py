@@ -68,6 +68,8 @@ def make_run(root, margins=(2.0, 1.5), model=True):
         if model:
             write_columns(root / "model" / corner / "model_samples.dat",
                           [rng.normal(0.6, 0.008, 5000), rng.normal(0.6, 0.008, 5000)])
+            write_columns(root / "model" / corner / "model.dat",
+                          [TEMPS, 0.6 + 0 * TEMPS, 0.6 + (k + 1) * 1e-4 + 0 * TEMPS])
     return root
 
 
@@ -105,7 +107,7 @@ def test_worst_corner_from_loop_data(tmp_path, capsys, gains, worst):
 # --- missing and garbled inputs --------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["psrr/zz/psrr.dat", "drift/aa/drift.dat", "startup/aa_vdd_1.62/vref.dat",
-                                  "loop/zz/loop_i.dat", "model/zz/model_samples.dat"])
+                                  "loop/zz/loop_i.dat", "model/zz/model_samples.dat", "model/aa/model.dat"])
 def test_missing_file_fails(tmp_path, capsys, name):
     print(f"missing {name}")
     run = make_run(tmp_path / "spec")
@@ -133,6 +135,7 @@ def test_missing_bench_folder_fails(tmp_path, capsys):
     ("yield/aa_temp_125_vdd_1.62_sample_3/post.log", "vref = O.6\n"),
     ("yield/zz_temp_-40_vdd_1.62_sample_1/post.log", "in5pct = 1\n"),
     ("model/aa/model_samples.dat", " 0.6 \n 0.6 \n"),
+    ("model/zz/model.dat", " -4.0e+01  0.6 \n"),
 ])
 def test_garbled_file_fails(tmp_path, capsys, name, text):
     print(f"garbled {name}: {text.strip()!r}")
@@ -164,3 +167,4 @@ def test_complete_run_writes_every_png(tmp_path, capsys, model):
         assert path.stat().st_size < 100_000
         assert png_size(path) == (640, 420)
     assert ("model estimate not found" in output.out) == (not model)
+    assert (out / "model_agreement.png").exists() == model

@@ -146,6 +146,21 @@ def read_model(run, corners):
     return samples
 
 
+def read_agreement(run):
+    """Per model corner: temperature, the transistors' VREF and the model's, or {} with no model folder."""
+    top = os.path.join(run, "model")
+    if not os.path.isdir(top):
+        return {}
+    curves = {}
+    for name, path in run_folders(run, "model"):
+        rows = read_table(os.path.join(path, "model.dat"), 3, "temperature, transistors, model", PlotError)
+        if len(rows) < 2:
+            raise PlotError(f"{os.path.join(path, 'model.dat')}: {len(rows)} rows, a sweep needs at least 2")
+        curves[name] = rows.T
+    print(f"plots: model agreement: {', '.join(curves)}")
+    return curves
+
+
 def read_run(run):
     """Every curve of the run, read and checked before anything is drawn."""
     if not os.path.isdir(run):
@@ -169,6 +184,7 @@ def read_run(run):
     for (corner, temp, vdd), values in data["yield"].items():
         print(f"plots: yield {corner} {temp:g} C {vdd:g} V: {len(values)} samples")
     data["model"] = read_model(run, sorted({key[0] for key in data["yield"]}))
+    data["agreement"] = read_agreement(run)
     return data
 
 
@@ -212,6 +228,21 @@ def draw_drift(data, styles):
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
     ax.set_title("VREF over temperature, each corner's supply")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    return fig
+
+
+def draw_agreement(data, styles):
+    fig, ax = new_figure()
+    for name, (temp, transistors, model) in data["agreement"].items():
+        ax.plot(temp, (model - transistors) * 1e3, **styles.get(name, {}), label=name)
+    for limit in (-2, 2):
+        ax.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("model - transistors (mV)")
+    ax.set_title("Model against the transistors' VREF, each corner's supply")
+    ax.set_ylim(-2.5, 2.5)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     return fig
@@ -347,6 +378,10 @@ def main(argv):
         save(draw_psrr(data, styles), args.out, "psrr.png", args.label)
         save(draw_startup(data, styles), args.out, "startup.png", args.label)
         save(draw_yield(data), args.out, "yield.png", args.label)
+        if data["agreement"]:
+            save(draw_agreement(data, styles), args.out, "model_agreement.png", args.label)
+        else:
+            print("plots: no model folder: model_agreement.png not drawn")
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

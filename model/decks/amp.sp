@@ -1,4 +1,6 @@
 visbgr model: amplifier offset and input noise
+* tight tolerances: offsets and ratios are differences of node voltages
+.option reltol=1e-6 vntol=1e-10
 .include {header}
 .include {netlist}
 xamp vdd 0 inp inn out kick bgr_amp

@@ -1,4 +1,6 @@
 visbgr model: one mismatch sample of each block
+* tight tolerances: offsets and ratios are differences of node voltages
+.option reltol=1e-6 vntol=1e-10
 .include {header}
 .include {netlist}
 vsup vdd 0 {vdd}

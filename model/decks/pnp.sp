@@ -1,4 +1,6 @@
 visbgr model: pnp VEB against current and temperature
+* tight tolerances: offsets and ratios are differences of node voltages
+.option reltol=1e-6 vntol=1e-10
 .include {header}
 
 * one W3p40 unit, as in bgr_pnp

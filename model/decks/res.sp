@@ -1,4 +1,6 @@
 visbgr model: lone resistors of each drawn length
+* tight tolerances: offsets and ratios are differences of node voltages
+.option reltol=1e-6 vntol=1e-10
 .include {header}
 
 * 1 uA through each: resistance in ohms is v / 1e-6

@@ -1,4 +1,6 @@
 visbgr model: the whole circuit's VREF against temperature
+* tight tolerances: offsets and ratios are differences of node voltages
+.option reltol=1e-6 vntol=1e-10
 .include {header}
 .include {netlist}
 .include {cells}/visbgr.spice
