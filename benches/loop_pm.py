@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # loop gain by double injection
 import os
-import re
 import sys
 
 import numpy as np
 
-from wrdata import read_table
+from wrdata import read_table, read_value
 
 VREF_TARGET = 0.6   # V
 VREF_GUARD = 0.03   # V; beyond it the operating point is not the bandgap's (e.g. zero current)
@@ -19,19 +18,7 @@ class LoopError(Exception):
 
 def read_vref_op(path):
     """VREF of the operating point from the line 'v(vref) = X'."""
-    if not os.path.isfile(path):
-        raise LoopError(f"{path}: no such file")
-    with open(path) as f:
-        found = re.findall(r"^\s*v\(vref\)\s*=\s*(\S+)\s*$", f.read(), re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise LoopError(f"{path}: expected one line 'v(vref) = X', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise LoopError(f"{path}: not a number: {found[0]!r}") from None
-    if not np.isfinite(value):
-        raise LoopError(f"{path}: not a finite number: {found[0]!r}")
-    return value
+    return read_value(path, "v(vref)", LoopError)
 
 
 def read_ac(path, nvectors):

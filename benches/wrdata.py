@@ -1,5 +1,6 @@
 # wrdata tables
 import os
+import re
 
 import numpy as np
 
@@ -29,3 +30,20 @@ def read_table(path, columns, what, error):
     except UnicodeDecodeError:
         raise error(f"{path}: not a text file") from None
     return np.array(rows, dtype=float).reshape(-1, columns)
+
+
+def read_value(path, name, error):
+    """The number on the one line 'name = X' of a log, finite; `error` as for read_table."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    with open(path, errors="replace") as f:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", f.read(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise error(f"{path}: expected one line '{name} = X', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise error(f"{path}: not a number: {found[0]!r}") from None
+    if not np.isfinite(value):
+        raise error(f"{path}: not a finite number: {found[0]!r}")
+    return value

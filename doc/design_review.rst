@@ -36,8 +36,8 @@ status is that of the last signoff run named in the README.
      - The offset gain is about 9 V/V, not 6.5, and mirror mismatch was missing from the budget.
      - Medium
      - Budgets redone at the measured gain; taps at k = 17/24 bring the gain to 8.44 V/V.
-     - offset bench (known offset source); yield rows; the datasheet states k and the gain.
-     - Open: datasheet
+     - offset bench (known offset source); yield rows; the datasheet's characteristics and changes state k and the gain.
+     - Closed
    * - R5
      - An amplifier bias mirrored from pg is a diode at the output: stage gain about 3.
      - High
@@ -59,15 +59,15 @@ status is that of the last signoff run named in the README.
    * - R8
      - Whole resistor units could not set the slope, and the mirror adds one.
      - Medium
-     - R0 and R2 end in a partial piece; M3 is long (L = 40); the model fits the mirror's output conductance.
-     - drift bench at every corner; model bench (later work).
-     - Open: model
+     - R0 and R2 end in a partial piece; M3 is long (L = 40); the model fits the mirror's output conductance from bgr_mirror and the amplifier's systematic offset from bgr_amp.
+     - drift bench and model_agreement at every corner (0.065 to 0.19 mV).
+     - Closed
    * - R9
      - The model would fit its offset sigma with mismatch switched off.
      - High
-     - Mismatch switched on for the model's offset runs; a test fails on sigma = 0.
-     - model tests (later work); CI's time is logged by .ci/run.
-     - Open: model
+     - The model bench writes its own seeded headers with the kit's mismatch switched on for 30 runs of the blocks alone; fits.fit_sigma rejects a sigma of zero.
+     - tests/test_model.py (test_sigma_zero, test_mismatch_all_equal, test_header_seed); CI's time is logged by .ci/run.
+     - Closed
    * - R10
      - The input pair ran out of headroom at fs, 125 C, 1.62 V: 59.7 dB loop gain, 27.8 dB rejection, 123 ppm/C.
      - High
@@ -83,20 +83,20 @@ status is that of the last signoff run named in the README.
    * - R12
      - Typed-in resistor counts leave the model up to 2.2 mV off (end resistance does not scale).
      - High
-     - The model fits each drawn length from a lone res_high_po.
-     - model_agreement (later work).
-     - Open: model
+     - The model fits each drawn length (44, 13.5 and 26.6 um) from a lone res_high_po.
+     - model_agreement at every corner.
+     - Closed
    * - R13
      - The planned model fault broke the core instead of testing the model.
      - Medium
      - R0's partial piece drawn 1.5 um short in the schematic and the layout script alike.
-     - fault r0_piece_short (later work).
-     - Open: model
+     - fault r0_piece_short (build make layout) fails spec:model_agreement at 5.37 to 5.47 mV; the model bench prints err_mv whenever its simulations ran.
+     - Closed
    * - R14
      - Signoff labels mixed netlists schematic.
      - Low
-     - The README states each figure's source from the configuration (extracted core, start-up schematic).
-     - README results table.
+     - The README and the datasheet state each figure's source from the configuration (extracted core, start-up schematic) and its run.
+     - README results table; the datasheet's source column.
      - Closed
    * - R15
      - A crossing corner at 1.98 V would start up at 1.62 V.
@@ -108,11 +108,17 @@ status is that of the last signoff run named in the README.
      - A command bench cannot list a block that is not a cell of the configuration.
      - Medium
      - Schematic [[cell]] entries for bgr_amp and bgr_mirror.
-     - model bench at every corner (later work).
-     - Open: model
+     - model bench at every corner.
+     - Closed
    * - S1
      - The start-up dropped kick once Q1 conducted while the bias cell was still dead; a slow ramp left VREF near VDD.
      - High
      - The bias wake-up is sensed on kick itself, statically, apart from Q1.
      - rampdip bench; project rows slow_ramp_vref, dip_recovery and dip_vref.
      - Closed
+   * - S2
+     - During start-up VREF follows VDD to 1.27 to 1.38 V for 20 to 40 us before it settles, and to 1.41 V after a dip of VDD: the start-up runs the mirror fully on until Q1 conducts.
+     - Medium
+     - None in this release: no row bounds it and every start-up row is met. The datasheet tells the ADC to tolerate VDD on its reference input and to wait until VREF has settled.
+     - startup and rampdip benches; the datasheet's start-up curve and peak figure.
+     - Open: stated in the datasheet

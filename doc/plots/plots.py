@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_pm  # noqa: E402
 from drift_tc import SweepError, read_sweep  # noqa: E402
 from settle import TraceError, read_trace  # noqa: E402
-from wrdata import read_table  # noqa: E402
+from wrdata import read_table, read_value  # noqa: E402
 
 DEFAULT_RUN = os.path.join(ROOT, "build", "signoff", "visbgr", "spec")
 SIZE = (6.4, 4.2)           # in, at DPI: 640 x 420 px
@@ -30,7 +30,6 @@ PSRR_READ_AT = 10e3             # Hz
 YIELD_RUN = re.compile(r"^(?P<corner>.+)_temp_(?P<temp>-?\d+(?:\.\d+)?)_vdd_(?P<vdd>\d+(?:\.\d+)?)"
                        r"_sample_(?P<sample>\d+)$")
 STARTUP_RUN = re.compile(r"^(?P<corner>.+?)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?$")
-VREF_LINE = re.compile(r"^\s*vref\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class PlotError(Exception):
@@ -104,17 +103,7 @@ def read_sample_vref(folder):
         path = os.path.join(folder, "run.log")
     if not os.path.isfile(path):
         raise PlotError(f"{folder}: neither post.log nor run.log")
-    with open(path, errors="replace") as f:
-        found = VREF_LINE.findall(f.read())
-    if len(found) != 1:
-        raise PlotError(f"{path}: expected one line 'vref = X', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise PlotError(f"{path}: not a number: {found[0]!r}") from None
-    if not np.isfinite(value):
-        raise PlotError(f"{path}: not a finite number: {found[0]!r}")
-    return value
+    return read_value(path, "vref", PlotError)
 
 
 def read_yield(run):

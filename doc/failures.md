@@ -6,7 +6,9 @@ ngspice runs at the corner named, "now reads" from `signoff run` in `.ci/run` on
 of commit 353131c. Notes 7 to 11 come from `signoff sim` and hand ngspice runs on the
 schematic (wire loads removed from the drawn blocks) at the corner named, on the cells of
 that attempt, except where a note names the extracted core (the CI run or `make crossings`
-of commit 45b444e); the figures of the final circuit are those of the README.
+of commit 45b444e); the figures of the final circuit are those of the README. Note 12 comes
+from the model bench (`signoff sim signoff/visbgr.toml model` at the five corners, extracted
+core) on commits 1066cf1 and 69c7f71.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
@@ -161,3 +163,14 @@ of commit 45b444e); the figures of the final circuit are those of the README.
   rejection (this one and note 10's), so that coupling is the likely path; it was not
   isolated. Not kept.
 - **Left open:** listed in signoff/pending with its figure.
+
+## 12. A step in the model's offset fit at 90 C
+- **Failed:** the model bench read err_mv = 0.297 at ff_cold and ff_hot, with the model 0.3 mV
+  under the transistors at 90 C alone and within 0.08 mV at every other temperature.
+- **Cause:** the amplifier fixture at 1.98 V read a systematic offset of -285 uV at 90 C
+  against -240 +- 2 uV at 85 and 95 C. The offset is the difference of two input nodes at
+  about 0.4 V, and ngspice's default reltol of 1e-3 lets Newton stop anywhere within a few
+  tens of uV there. Times the offset gain of 8.44 V/V, that is the 0.3 mV.
+- **Fix:** every model deck runs at reltol = 1e-6 and vntol = 1e-10. The same point reads
+  -241.1 uV, and err_mv falls to 0.094 mV at ff. The bench's time is unchanged (30 s a
+  corner).

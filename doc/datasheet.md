@@ -1,0 +1,274 @@
+# visbgr datasheet
+
+visbgr is a 0.6 V current-mode bandgap reference for the sensor ADC of an industrial and
+automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 13.6 uA at
+1.8 V and 27 C, and drives the ADC's 5 pF reference input directly. It is not trimmed:
+at 1.62 V, every one of 800 mismatch samples over the four process corners and both
+temperature ends sits within 5 % of 0.6 V.
+
+## How it works
+
+Three equal PMOS mirror strings (M1 to M3) share the gate pg. M1 feeds Q1 and its
+resistor R1A, M2 feeds the eight-unit Q2 array through R0 and its resistor R1B, and M3
+drives R2. The error amplifier holds the two branches at the same voltage, so the pnp
+pair's VEB difference, VT ln 8, appears across R0 and each branch carries a PTAT current
+VT ln 8 / R0 through the pnp and a CTAT current VEB1 / R1 through R1. M3 copies their sum
+into R2:
+
+VREF = (R2 / R1) VEB1 + (R2 / R0) VT ln 8
+
+Because the output is a current into a resistor, VREF can sit well under the 1.2 V of a
+voltage-mode bandgap, and R2 sets it at 0.6 V.
+
+```
+ VDD ──┬──────────┬──────────┬──────────────────────────────┬─────────────┐
+       M1         M2         M3    (bgr_mirror: pfet_01v8_lvt, │        bgr_startup
+ pg ───┴──────────┴──────────┴───┐  strong inversion, L = 40)  │  pulls pg low while na < r
+       │ na       │ nb       │    │                            │  (r: replica pnp at I/29);
+   ┌───┤      ┌───┤          R2   │                            │  lifts kick while the amp's
+   │  R1A_t ╪Ct  │  R1B_t ╪Ct│    └── out ◄── bgr_amp ◄───────┘  bias cell carries no current
+   Q1  ├─ ta  R0   ├─ tb    VSS              tb ─► (+)  pair on the taps, NMOS mirror load,
+   │  R1A_b   │  R1B_b                       ta ─► (−)  cascoded NMOS second stage; Cc from
+  VSS  │     Q2×8  │                                    out into a PMOS common-gate buffer;
+      VSS    VSS  VSS       (5 pF on VREF)              own beta-multiplier bias (kick)
+```
+
+The amplifier does not sense na and nb themselves. Each R1 is split 7 : 17 units, and the
+amplifier's inputs sit on the taps ta and tb at k = 17/24 of VEB. A 4 pF MIM capacitor (Ct)
+across each top section keeps the divider flat past the loop's crossover.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | supply | ground, also the pnp collectors and the resistors' substrate |
+| `vref` | output | 0.6 V. Load it with the ADC's reference input (5 pF) and no DC current. |
+
+`visbgr` contains two blocks. `bgr_core` (ports `vdd vss out pg vref na kick`) is the drawn
+core: `bgr_mirror`, `bgr_amp`, `bgr_res` and `bgr_pnp`. Its `out` and `pg` are joined in
+`visbgr`. They are separate pins only so that the loop can be broken for its stability
+bench. `bgr_startup` (`vdd vss pg na kick`) stays a schematic with estimated wire loads.
+
+## Changes from the published circuit
+
+The core follows the current-mode bandgap of Banba et al., "A CMOS bandgap reference
+circuit with sub-1-V operation" (IEEE Journal of Solid-State Circuits, 1999). The
+following was changed to carry it to this kit and supply.
+
+| Change | Why |
+|---|---|
+| The amplifier senses taps at k = 17/24 of VEB, not the pnp emitters. | An lvt PMOS pair cannot keep its tail and itself in saturation with its gates at a cold VEB of 0.8 V from 1.62 V. At the taps the pair sits at 0.31 to 0.61 V. |
+| The tap costs offset gain: an input offset moves VREF by 8.44 V/V (8.44 to 8.45 V/V over the corners), against about 6 V/V with the emitters sensed. | It is the price of the headroom. The amplifier's offset sets most of the output spread (see Mismatch and yield). |
+| The error amplifier is a two-stage Miller amplifier with Ahuja compensation: Cc (7.2 pF MIM) returns from `out` through a PMOS common-gate buffer into the first stage. | The first stage alone does not give the 60 dB of DC loop gain that rejection and offset need. A plain Miller capacitor would add a right-half-plane zero at gm2/Cc, and a nulling resistor to cancel it drifts over corners. The buffer removes the feedforward path, so there is no zero to cancel. |
+| The amplifier has its own beta-multiplier bias cell (0.25 uA a unit), woken through `kick`. | A bias mirrored from pg follows the amplifier's own output: the second-stage load becomes a diode and the stage gain falls to about 3. |
+| The mirror uses pfet_01v8_lvt in strong inversion, each device two W = 4, L = 20 in series. | In strong inversion a string's current matches to a sigma of 0.1 to 0.2 %. M3 drains into 0.6 V while M1 and M2 sit at VEB, and the long L keeps that difference in drain voltage from adding a slope. |
+| R0 and R2 each end in a partial unit (13.5 um and 26.6 um). | With whole 44 um units the nearest PTAT-to-CTAT ratios lie 190 to 250 ppm/C apart. The partial pieces set the slope and the level in steps under 0.5 %. |
+| The start-up releases on na against a replica pnp fed from a mirror copy, statically. | Below half the nominal current neither pnp conducts and the taps carry no error signal, so a start-up that released at a fixed fraction of the current would park samples there. The condition na > r holds only with Q1 conducting, and a static circuit re-arms on any slow ramp or dip. |
+
+The compensation follows Ahuja, "An improved frequency compensation technique for CMOS
+operational amplifiers" (IEEE Journal of Solid-State Circuits, 1983).
+
+## Electrical characteristics
+
+The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), fs_hot
+(1.62 V, 125 C, low R and C), ff_cold (1.98 V, -40 C, low R and C) and ff_hot (1.98 V, 125 C,
+low R and C). Min and Max are the extremes over the conditions given, Typ is the tt figure,
+and the limit is the specification's. The source column names the netlist and the run:
+
+- A: `signoff run signoff/visbgr.toml` on commit 69c7f71. The core is simulated from its
+  extracted layout and the start-up from its schematic ("extracted"). Signoff's own tables
+  label these figures "schematic", because one listed cell still is.
+- B: `signoff run signoff/bgr_core.toml` on commit 69c7f71, the extracted core alone.
+- M: the model bench in run A, against the transistors of run A.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| VREF | tt, no mismatch | | 0.6003 V | | 0.594 to 0.606 V | extracted, A |
+| VREF | 5 corners, no mismatch | 0.5971 V | | 0.6003 V | 0.588 to 0.612 V | extracted, A |
+| VREF within 5 % of 0.6 V | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss, fs, ff | 100 % | | | ≥ 95 % | extracted, A |
+| VREF within 3 % of 0.6 V | as above | 94 % | | 96 % | ≥ 95 % (stretch, missed at tt, -40 C) | extracted, A |
+| VREF sigma, mismatch | as above | 8.10 mV | | 9.19 mV | | extracted, A |
+| Drift, box method | -40 to 125 C, 5 corners | 26.2 ppm/C | 28.2 ppm/C | 28.9 ppm/C | ≤ 60 ppm/C | extracted, A |
+| VREF over temperature | -40 to 125 C, 5 corners | 0.5971 V | | 0.6011 V | | extracted, A |
+| Supply current | tt | | 13.6 uA | | ≤ 25 uA | extracted, A |
+| Supply current | 5 corners | 11.4 uA | | 16.6 uA | | extracted, A |
+| Supply rejection at 10 kHz | 5 corners | 51.4 dB | 57.2 dB | 63.2 dB | ≥ 40 dB | extracted, A |
+| Supply rejection at 1 Hz | 5 corners | 49.1 dB | 75.8 dB | 77.0 dB | | extracted, A |
+| Supply rejection, lowest from 1 Hz to 1 MHz | 5 corners, at 250 to 320 kHz | 19.0 dB | 20.3 dB | 20.9 dB | | extracted, A |
+| Phase margin, 5 pF on VREF | 5 corners | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, A |
+| Unity-gain frequency of the loop | 5 corners | 66 kHz | 78 kHz | 118 kHz | | extracted, A |
+| Gain margin | 5 corners | 11.9 dB | 13.1 dB | 15.8 dB | | extracted, A |
+| DC loop gain | 5 corners | 81.2 dB | 86.7 dB | 87.9 dB | ≥ 60 dB (project) | extracted, A |
+| Start-up, 10 us ramp to 1.62 V, to within 1 % | 5 corners | 45.0 us | 56.1 us | 68.5 us | ≤ 100 us | extracted, A |
+| Start-up of each mismatch sample | the 800 yield samples | | | 72.9 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF during start-up | 10 us ramp to 1.62 V, 5 corners | 1.27 V | 1.33 V | 1.38 V | | extracted, A |
+| VREF after a 10 ms supply ramp | 5 corners | 0.5971 V | | 0.6003 V | 0.588 to 0.612 V (project) | extracted, A |
+| Recovery from a 30 us dip of VDD to 0.5 V, to within 1 % | 5 corners | 13.5 us | 21.9 us | 28.4 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF after the dip | 5 corners | 0.61 V | 0.95 V | 1.41 V | | extracted, A |
+| Output noise density at 1 kHz | tt | | 1.44 uV/rtHz | | ≤ 1 uV/rtHz (stretch, missed) | extracted, A |
+| Offset gain dVREF/dVos | 5 corners | 8.436 V/V | 8.441 V/V | 8.451 V/V | | extracted, A |
+| Tap ratio k = v(ta)/v(na) | 5 corners | | 0.708 | | | extracted, A |
+| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, B |
+| Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.065 mV | | 0.19 mV | ≤ 2 mV | model and extracted, M |
+| Core area | `bgr_core`, 508.8 x 126.2 um | | 64 231 um² | | reported | layout, B |
+
+The peaks are the highest VREF of the startup bench's transient (see the start-up curve
+below) and of the rampdip bench's after the dip.
+
+## Using it
+
+VREF is within 1 % of its final value 100 us after the start of a 10 us supply ramp to
+1.62 V. It does not rise monotonically. The start-up turns the mirror fully on until Q1
+conducts, so VREF follows VDD to 1.27 to 1.38 V, stays above 0.66 V for 20 to 40 us, and
+then falls to 0.6 V. The same happens after a dip of VDD, when VREF reaches up to 1.41 V
+before it settles within 30 us of the dip's end. The ADC's reference input must therefore
+tolerate VDD, and the ADC must not convert until VREF has settled.
+
+Supply ripple between 100 kHz and 1 MHz reaches VREF with only 19 to 21 dB of rejection,
+because the loop has no gain left there and R2 with the 5 pF load filters only above about
+130 kHz (see the rejection curve below). If your supply carries switching ripple in that
+band, filter VDD or add capacitance on VREF. Capacitance on VREF sits outside the loop, so
+it does not change the phase margin, but it slows the start-up, which was measured with
+5 pF only.
+
+Load VREF with capacitance only. R2 (about 250 kOhm) is the output resistance at DC, so a
+1 uA load would pull VREF down by about 0.25 V. The 5 pF of the ADC's input is outside the
+loop and was present in every figure above.
+
+## Mismatch and yield
+
+VREF's spread is set by the amplifier. Its input offset sigma is 0.91 to 0.93 mV (30 seeded
+runs of `bgr_amp` alone), and through the offset gain that is 7.7 mV of the 8.1 to 9.2 mV of
+VREF sigma. A mirror string's sigma is 0.10 to 0.18 % and a pnp unit's VEB sigma 0.07 to
+0.13 mV. The spread is kept inside 5 % at every corner: the worst sample of the 800 reads
+0.5704 V.
+
+The model's estimates (labelled estimates, from 5000 random dies each) sit beside the
+100-sample runs below. Both are at 1.62 V. The model draws each device's error from the
+sigma fitted at that process corner, and the 100-sample runs come from the same signoff run.
+
+| Group | VREF sigma, 100 samples | VREF sigma, model estimate | Within 5 %, 100 samples | Within 5 %, model estimate | Within 3 %, 100 samples | Within 3 %, model estimate |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 8.93 mV | 8.70 mV | 100 % | 99.9 % | 94 % | 95.2 % |
+| tt, 125 C | 8.18 mV | 8.15 mV | 100 % | 100 % | 96 % | 97.4 % |
+| ss, -40 C | 9.19 mV | 8.87 mV | 100 % | 99.9 % | 95 % | 95.0 % |
+| ss, 125 C | 8.33 mV | 8.23 mV | 100 % | 100 % | 96 % | 97.2 % |
+| fs, -40 C | 8.83 mV | 8.76 mV | 100 % | 99.9 % | 95 % | 95.1 % |
+| fs, 125 C | 8.16 mV | 8.24 mV | 100 % | 100 % | 95 % | 97.0 % |
+| ff, -40 C | 8.80 mV | 8.66 mV | 100 % | 99.9 % | 95 % | 95.0 % |
+| ff, 125 C | 8.10 mV | 8.14 mV | 100 % | 100 % | 95 % | 97.2 % |
+
+The ss group is the ss_cold corner's process (high R and C), and the fs and ff groups are
+those of fs_hot and ff_hot (low R and C). A 100-sample sigma carries about 7 % of sampling
+error of its own, and a count of 94 against 95 is one sample.
+
+![VREF of the yield samples, with the model's estimate](plots/yield.png)
+
+## Noise
+
+The output noise density at 1 kHz is 1.44 uV/rtHz at tt (`.noise` of the whole circuit). The
+model splits it by source at the same point:
+
+| Source | At 1 kHz, tt | Where it comes from |
+|---|---|---|
+| Amplifier | 1.04 uV/rtHz | its input noise times the offset gain |
+| pnp pair | 0.84 uV/rtHz | Q1 and the Q2 array |
+| Resistors | 0.53 uV/rtHz | thermal noise of the tap sections, R0 and R2 |
+| Mirror | 0.17 uV/rtHz | the three strings |
+| Sum | 1.44 uV/rtHz | the model's estimate (the `.noise` run reads 1.44 uV/rtHz) |
+
+A hand `.noise` run at tt on the extracted netlist of run A, with each device's share
+printed, puts 0.91 uV/rtHz in the amplifier's NMOS load mirror and 0.68 uV/rtHz in Q1,
+nearly all of it Q1's flicker noise. The stretch row of 1 uV/rtHz would need both of them
+lowered.
+
+Integrated from 0.1 Hz to 10 kHz, the model estimates 153 uV rms at tt and 143 to 167 uV rms
+over the five corners, most of it flicker noise below 100 Hz. This is an estimate from the
+blocks' fitted densities, not a transient measurement. If your ADC averages over a long
+window, the flicker noise sets what averaging can remove.
+
+## How each figure is measured
+
+| Figure | Bench | How |
+|---|---|---|
+| `dc.vref`, `dc.idd_ua` | dc | 10 us supply ramp, VREF and supply current averaged over 250 to 300 us |
+| `yield.vref`, `in5pct`, `in3pct`, `settle_us` | yield | The start-up transient, one mismatch sample a run. The final value is the mean of the last 20 us. in5pct is 1 when it is within 30 mV of 0.6 V, in3pct when within 18 mV. |
+| `startup.settle_us` | startup | A 10 us ramp to the supply and a 300 us run. The final value is the time-weighted mean of the last 20 us, and the figure is the last time VREF is more than 1 % from it, interpolated between samples. It reads the run's length when the final value is more than 30 mV from 0.6 V. |
+| `rampdip.vref_ramp`, `settle_us`, `vref` | rampdip | A 10 ms ramp, with VREF read over 10.4 to 10.5 ms. Then a 30 us dip to 0.5 V, with settling measured from the dip's end as for startup. |
+| `loop.pm_deg`, `ugf_hz`, `gm_db`, `dc_gain_db` | loop | Double injection between out and pg (Tian), T = (Tv·Ti − 1)/(Tv + Ti + 2). The phase margin is 180 deg plus the phase of T at the highest crossing of unity, the smallest where there are several. A phase lead at the crossing is an error, not a margin. |
+| `loop.core_pole_hz` | loop | the −3 dB point of the core's transfer from pg to the tap difference |
+| `drift.tc_ppm`, `vmin`, `vmax` | drift | `.dc temp -40 125 5`, then (max − min)/(mean × 165 C). The sweep must cover -40 to 125 C in steps of at most 5 C. |
+| `psrr.psrr_10k_db`, `psrr_dc_db` | psrr | AC from the supply to VREF at 10 kHz and at 1 Hz |
+| `noise.vn_1k_uv` | noise | `.noise` at 1 kHz, output density at VREF |
+| `offset.offset_gain`, `tap_ratio` | offset | A known offset source in series with the amplifier's inverting input, swept over ±2 mV. k = v(ta)/v(na). |
+| `model.err_mv` and the estimates | model | see The model below |
+| `bgr_core.area_um2` | signoff lvs | the drawn core's bounding box |
+
+Every bench that rests on an operating point (loop, psrr, noise, offset, drift) prints the
+VREF of that point, and prints its figure only when that VREF is within 5 % of 0.6 V. A
+zero-current point would otherwise read as perfect rejection and no noise.
+
+## The model
+
+`model/` computes VREF(T) at a supply from fits of the blocks, never from the whole circuit.
+`model/core.py` solves the core's equations with the design's counts typed in once (R1 of
+7 + 17 units a side, R0 of 2 units and a 13.5 um piece, R2 of 11 units and a 26.6 um piece,
+Q2 of 8 units). It keeps what the first-order equation drops: each side's tap ratio, the
+mirror's output conductance (M3 at VREF against M1 and M2 at VEB), the amplifier's
+systematic offset, and every device's mismatch.
+
+The model bench (`model/bench.py`, a command bench of `signoff/visbgr.toml`) runs at each
+corner and fits:
+
+| Fit | Block simulation |
+|---|---|
+| VEB(T, I) of a W3p40 unit, a cubic in ln I at each temperature | one pnp on eight currents, -40 to 125 C |
+| R(T) of each drawn length (44, 13.5 and 26.6 um), with tc1 and tc2 | one lone res_high_po of each length, so the end resistance of each piece is its own |
+| the mirror string's current against drain voltage | `bgr_mirror` with M1 as a diode on 2.35 uA, M3's drain swept |
+| the amplifier's systematic offset against temperature | `bgr_amp` alone, its inputs at k·VEB and its output held at the mirror's pg by a DC feedback fixture |
+| mismatch sigmas of the amplifier, mirror, resistor units and pieces, and pnp | 30 seeded runs of the blocks alone with the kit's mismatch switched on, at 1.62 V, -40 and 125 C |
+| noise densities, flicker and white | `.noise` of `bgr_amp`, of the mirror and of one pnp at each of Q1's and a Q2 unit's currents |
+
+It then runs the transistors' VREF from -40 to 125 C (`.dc temp`, the drawn core extracted)
+and prints `err_mv`, the largest |model − transistors|. The estimates are printed with names
+ending in `_est`. They are the yield within 5 % and 3 % and VREF's mean and sigma at
+1.62 V, -40 and 125 C from 5000 random dies, the offset gain, and the noise density at 1 kHz
+and integrated over 0.1 Hz to 10 kHz.
+
+| Corner | err_mv | Offset gain estimate | Noise at 1 kHz, estimate | Noise 0.1 Hz to 10 kHz, estimate |
+|---|---|---|---|---|
+| tt | 0.065 | 8.443 V/V | 1.44 uV/rtHz | 153 uV rms |
+| ss_cold | 0.098 | 8.440 V/V | 1.35 uV/rtHz | 143 uV rms |
+| fs_hot | 0.187 | 8.405 V/V | 1.50 uV/rtHz | 160 uV rms |
+| ff_cold | 0.094 | 8.442 V/V | 1.34 uV/rtHz | 143 uV rms |
+| ff_hot | 0.094 | 8.451 V/V | 1.57 uV/rtHz | 167 uV rms |
+
+The offset bench measures 8.436 to 8.451 V/V on the transistors. If R0's piece is drawn
+1.5 um short in both the schematic and the layout, VREF moves by about 5 mV with every
+transistor row still met, and the model, which keeps the designed length, misses its row at
+5.37 to 5.47 mV (the planted fault `r0_piece_short` in the same run).
+
+![Model against the transistors](plots/model_agreement.png)
+
+## Curves
+
+The curves are drawn by `make plots` from the spec folder of the signoff run of 69c7f71
+(extracted core, start-up schematic), which each plot names.
+
+![VREF over temperature](plots/vref_temp.png)
+![Loop gain at the corner of the lowest phase margin](plots/loop.png)
+![Supply rejection](plots/psrr.png)
+![Start-up](plots/startup.png)
+
+## Layout
+
+![bgr_core layout](plots/bgr_core_layout.png)
+
+The drawn core measures 508.8 x 126.2 um (64 231 um²). The pnp array is a 3 x 3 common
+centroid (Q1 in the centre) in a ring of 16 dummies. The resistor units sit in two
+interdigitated rows with end dummies and the tap capacitors beside them. M1 to M3 are one
+interleaved column between dummies. The amplifier has its pair in common centroid, its load
+mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit in one row over a
+channel of met2 tracks and are wired by straight met3 drops. The core is DRC and LVS clean
+and is extracted by Magic with wiring capacitance for every bench above.
