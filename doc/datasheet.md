@@ -244,10 +244,15 @@ and integrated over 0.1 Hz to 10 kHz.
 | ff_cold | 0.094 | 8.442 V/V | 1.34 uV/rtHz | 143 uV rms |
 | ff_hot | 0.094 | 8.451 V/V | 1.57 uV/rtHz | 167 uV rms |
 
-The offset bench measures 8.436 to 8.451 V/V on the transistors. If R0's piece is drawn
-1.5 um short in both the schematic and the layout, VREF moves by about 5 mV with every
-transistor row still met, and the model, which keeps the designed length, misses its row at
-5.37 to 5.47 mV (the planted fault `r0_piece_short` in the same run).
+The offset bench measures 8.436 to 8.451 V/V on the transistors.
+
+The planted fault `r0_piece_short` draws R0's piece 1.5 um short in both the schematic and
+the layout. VREF then rises by about 5 mV (0.6044 V at tt), and the model, which keeps the
+designed length, misses its row at 5.37 to 5.47 mV (run A's faults check). Every transistor
+row still holds with the fault in place. The drift reads up to 43.2 ppm/C, and the yield
+groups keep 100 of 100 samples within 5 % (`signoff sim` of every transistor bench at the
+five corners and of the yield rows, extracted core, in a copy of the project with the patch
+applied).
 
 ![Model against the transistors](plots/model_agreement.png)
 
