@@ -36,19 +36,20 @@ class SimulationError(Exception):
     """An ngspice run failed or wrote no output."""
 
 
+def _replace_line(text, header, start, line):
+    """Replace the one line that begins with `start` (a value may follow) by `line`."""
+    text, count = re.subn(rf"^{re.escape(start)}\S*[ \t]*$", line, text, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{header}: expected one '{start}' line, found {count}")
+    return text
+
+
 def header_text(header, vdd, seed=None):
     """The run's model header at another supply, with mismatch on for a seed."""
-    text = Path(header).read_text()
-    text, count = re.subn(r"^\.param vdd=\S+[ \t]*$", f".param vdd={vdd}", text, flags=re.M)
-    if count != 1:
-        raise SimulationError(f"{header}: expected one '.param vdd=' line, found {count}")
+    text = _replace_line(Path(header).read_text(), header, ".param vdd=", f".param vdd={vdd}")
     if seed is not None:
-        text, count = re.subn(r"^\.param MC_MM_SWITCH=0[ \t]*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
-        if count != 1:
-            raise SimulationError(f"{header}: expected one '.param MC_MM_SWITCH=0' line, found {count}")
-        text, count = re.subn(r"^\.option seed=\S+[ \t]*$", f".option seed={seed}", text, flags=re.M)
-        if count != 1:
-            raise SimulationError(f"{header}: expected one '.option seed=' line, found {count}")
+        text = _replace_line(text, header, ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        text = _replace_line(text, header, ".option seed=", f".option seed={seed}")
     return text
 
 
@@ -107,9 +108,7 @@ def fit_blocks(runner, corner_vdd, temps):
     header = runner.header(corner_vdd)
     pnp, = runner.run("pnp", "pnp", header=header, temps=TEMPS,
                       currents=" ".join(f"{c:g}" for c in PNP_CURRENTS))
-    pnp_temps, pnp_coeffs = fitting.fit_pnp(pnp, PNP_CURRENTS)
-    if len(pnp_temps) != len(temps) or np.any(np.abs(pnp_temps - temps) > 1e-3):
-        raise FitError(f"{pnp}: its temperatures are not the sweep's")
+    pnp_coeffs = fitting.fit_pnp(pnp, PNP_CURRENTS, temps)
 
     res, = runner.run("res", "res", header=header, temps=TEMPS, unit_length=LENGTHS[0],
                       r0_piece_length=LENGTHS[1], r2_piece_length=LENGTHS[2])
@@ -137,15 +136,15 @@ def fit_blocks(runner, corner_vdd, temps):
                            header=runner.header(vdd), vdd=vdd, temps=TEMPS,
                            noise=noise_lines("v(out)", "vsig", "inoise_spectrum", out) if at_corner else "",
                            **fixture)
-        offset_temps, offset = fitting.fit_offset(paths[0], temps)
+        offset = fitting.fit_offset(paths[0], temps)
         if at_corner:
             noise["amp"] = fitting.fit_noise(paths[1])
-        fits[vdd] = core.Fits(pnp_temps, pnp_coeffs, resistors, temps, mirror_coeffs, offset_temps, offset)
+        fits[vdd] = core.Fits(temps, pnp_coeffs, resistors, temps, mirror_coeffs, temps, offset)
         fixtures[vdd] = fixture
     return fits, noise, fixtures
 
 
-def fit_mismatch(runner, fixture):
+def mismatch_sigmas(runner, fixture):
     """Sigmas of every block's mismatch at the yield supply, from seeded runs."""
     yield_temps = fitting.read_temperatures(YIELD_TEMPS)
     samples = []
@@ -232,7 +231,7 @@ def main():
 
         # blocks
         fits, noise, fixtures = fit_blocks(runner, corner_vdd, temps)
-        yield_temps, sigmas = fit_mismatch(runner, fixtures[YIELD_VDD])
+        yield_temps, sigmas = mismatch_sigmas(runner, fixtures[YIELD_VDD])
         fit_pnp_noise(runner, fits[corner_vdd], corner_vdd, corner_temp, noise)
     except (SimulationError, FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -32,6 +32,19 @@ def _rising(path, values, what):
         raise FitError(f"{path}: the {what} sweep is out of order (it must rise)")
 
 
+def _sweep(path, rows, temps):
+    """Check that the first column is the temperature sweep `temps`."""
+    _rising(path, rows[:, 0], "temperature")
+    if len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3):
+        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
+
+
+def _balanced(path, offset):
+    if np.any(np.abs(offset) > OFFSET_LIMIT):
+        raise FitError(f"{path}: an offset of {np.max(np.abs(offset)) * 1e3:.1f} mV: the amplifier did not balance")
+    return offset
+
+
 def _blocks(path, rows, count, what):
     """Split rows into `count` equal sweeps, each with the same rising first column."""
     if len(rows) % count:
@@ -45,22 +58,21 @@ def _blocks(path, rows, count, what):
 
 
 # pnp
-def fit_pnp(path, currents):
-    """Temperatures and per-temperature coefficients of VEB against ln(I / 1 uA).
+def fit_pnp(path, currents, temps):
+    """Per-temperature coefficients of VEB against ln(I / 1 uA).
 
     The file holds one temperature sweep (temperature, VEB) per current, in the order given.
     """
     rows = _table(path, 2, "temperature, VEB")
     blocks = _blocks(path, rows, len(currents), "temperature")
-    temps = blocks[0][:, 0]
+    _sweep(path, blocks[0], temps)
     veb = blocks[:, :, 1]
     if np.any(veb < VEB_RANGE[0]) or np.any(veb > VEB_RANGE[1]):
         raise FitError(f"{path}: VEB outside {VEB_RANGE[0]} to {VEB_RANGE[1]} V: not a conducting pnp")
     log_current = np.log(np.asarray(currents, dtype=float) / 1e-6)
     if len(log_current) <= PNP_DEGREE or np.any(np.diff(log_current) <= 0):
         raise FitError(f"{path}: needs more than {PNP_DEGREE} rising currents, got {list(currents)}")
-    coeffs = np.array([np.polyfit(log_current, veb[:, j], PNP_DEGREE) for j in range(len(temps))])
-    return temps, coeffs
+    return np.array([np.polyfit(log_current, veb[:, j], PNP_DEGREE) for j in range(len(temps))])
 
 
 # resistors
@@ -108,16 +120,11 @@ def read_temperatures(spec):
 
 
 # amplifier
-def fit_offset(path, temps=None):
-    """Temperatures and the input offset v(inp) - v(inn) at which out meets its level."""
+def fit_offset(path, temps):
+    """The input offset v(inp) - v(inn) at which out meets its level, per temperature."""
     rows = _table(path, 5, "temperature, inp, inn, out, level")
-    _rising(path, rows[:, 0], "temperature")
-    if temps is not None and (len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3)):
-        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
-    offset = rows[:, 1] - rows[:, 2]
-    if np.any(np.abs(offset) > OFFSET_LIMIT):
-        raise FitError(f"{path}: an offset of {np.max(np.abs(offset)) * 1e3:.1f} mV: the amplifier did not balance")
-    return rows[:, 0], offset
+    _sweep(path, rows, temps)
+    return _balanced(path, rows[:, 1] - rows[:, 2])
 
 
 def fit_sigma(values, what):
@@ -153,9 +160,7 @@ def fit_noise(path):
 def read_vref(path, temps):
     """VREF (V) of the transistors' temperature sweep."""
     rows = _table(path, 2, "temperature, VREF")
-    _rising(path, rows[:, 0], "temperature")
-    if len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3):
-        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
+    _sweep(path, rows, temps)
     return rows[:, 1]
 
 
@@ -178,13 +183,8 @@ MISMATCH_COLUMNS = ("temperature, inp, inn, out, level, I(M3), I(M2), four units
 def read_mismatch(path, temps):
     """One seeded sample of every block, per temperature."""
     rows = _table(path, 17, MISMATCH_COLUMNS)
-    _rising(path, rows[:, 0], "temperature")
-    if len(rows) != len(temps) or np.any(np.abs(rows[:, 0] - temps) > 1e-3):
-        raise FitError(f"{path}: temperatures {rows[:, 0].tolist()} are not the sweep's {list(temps)}")
-    vos = rows[:, 1] - rows[:, 2]
-    if np.any(np.abs(vos) > OFFSET_LIMIT):
-        raise FitError(f"{path}: an offset of {np.max(np.abs(vos)) * 1e3:.1f} mV: the amplifier did not balance")
-    return {"vos": vos, "m3": rows[:, 5], "m2": rows[:, 6], "units": rows[:, 7:11],
+    _sweep(path, rows, temps)
+    return {"vos": _balanced(path, rows[:, 1] - rows[:, 2]), "m3": rows[:, 5], "m2": rows[:, 6], "units": rows[:, 7:11],
             "r0_piece": rows[:, 11], "r2_piece": rows[:, 12], "veb": rows[:, 13:17]}
 
 

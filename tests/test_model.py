@@ -118,8 +118,8 @@ def test_fit_pnp_known(tmp_path):
     currents = [0.05e-6, 0.1e-6, 0.5e-6, 1e-6, 2e-6]
     vt = core.thermal_voltage(TEMPS)
     rows = [(t, 0.68 - 1.9e-3 * (t - 27) + v * np.log(i / 1e-6)) for i in currents for t, v in zip(TEMPS, vt)]
-    temps, coeffs = fits.fit_pnp(write(tmp_path / "pnp.dat", rows), currents)
-    model = core.Fits(temps, coeffs, {}, None, None, None, None)
+    coeffs = fits.fit_pnp(write(tmp_path / "pnp.dat", rows), currents, TEMPS)
+    model = core.Fits(TEMPS, coeffs, {}, None, None, None, None)
     assert core.veb(model, 125.0, 0.3e-6) == pytest.approx(0.68 - 1.9e-3 * 98 + vt[-1] * np.log(0.3), abs=1e-9)
 
 
@@ -167,14 +167,14 @@ def pnp_rows():
 def test_pnp_missing(tmp_path):
     print("missing pnp file")
     with pytest.raises(FitError, match="no such file"):
-        fits.fit_pnp(tmp_path / "pnp.dat", [0.1e-6, 0.3e-6, 1e-6, 3e-6])
+        fits.fit_pnp(tmp_path / "pnp.dat", [0.1e-6, 0.3e-6, 1e-6, 3e-6], TEMPS)
 
 
 def test_pnp_empty(tmp_path):
     print("empty pnp file")
     (tmp_path / "pnp.dat").write_text("")
     with pytest.raises(FitError, match="empty"):
-        fits.fit_pnp(tmp_path / "pnp.dat", [0.1e-6, 0.3e-6, 1e-6, 3e-6])
+        fits.fit_pnp(tmp_path / "pnp.dat", [0.1e-6, 0.3e-6, 1e-6, 3e-6], TEMPS)
 
 
 def test_pnp_dropped_column(tmp_path):
@@ -185,7 +185,7 @@ def test_pnp_dropped_column(tmp_path):
     lines[40] = lines[40].split()[0]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(FitError, match=r"pnp.dat:41: expected 2"):
-        fits.fit_pnp(path, [0.1e-6, 0.3e-6, 1e-6, 3e-6])
+        fits.fit_pnp(path, [0.1e-6, 0.3e-6, 1e-6, 3e-6], TEMPS)
 
 
 def test_pnp_text_in_number(tmp_path):
@@ -195,7 +195,7 @@ def test_pnp_text_in_number(tmp_path):
     lines[5] = lines[5].replace("e-01", "e-O1", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(FitError, match=r"pnp.dat:6: not numbers"):
-        fits.fit_pnp(path, [0.1e-6, 0.3e-6, 1e-6, 3e-6])
+        fits.fit_pnp(path, [0.1e-6, 0.3e-6, 1e-6, 3e-6], TEMPS)
 
 
 def test_pnp_out_of_order(tmp_path):
@@ -203,7 +203,7 @@ def test_pnp_out_of_order(tmp_path):
     rows = pnp_rows()
     rows[3], rows[4] = rows[4], rows[3]
     with pytest.raises(FitError, match="out of order"):
-        fits.fit_pnp(write(tmp_path / "pnp.dat", rows), [0.1e-6, 0.3e-6, 1e-6, 3e-6])
+        fits.fit_pnp(write(tmp_path / "pnp.dat", rows), [0.1e-6, 0.3e-6, 1e-6, 3e-6], TEMPS)
 
 
 def test_vref_out_of_order(tmp_path):
