@@ -1,6 +1,8 @@
 visbgr dc: settled VREF and supply current
 .include ../cells/visbgr.spice
-xdut vdd 0 vref visbgr
+xdut vdd 0 vref en visbgr
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 * real edge: 10 us ramp from 0; signoff sets {vdd}
 vsup vdd 0 pwl(0 0 10u {vdd})
 * the ADC's reference input

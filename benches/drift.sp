@@ -1,6 +1,8 @@
 visbgr drift: VREF from -40 to 125 C
 .include ../cells/visbgr.spice
-xdut vdd 0 vref visbgr
+xdut vdd 0 vref en visbgr
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 * supply from {vdd} through a real source: DC here, the sweep is in temperature
 vsup vdd 0 {vdd}
 cload vref 0 5p

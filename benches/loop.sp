@@ -3,8 +3,10 @@ visbgr loop: double injection between out and pg
 .include ../cells/bgr_startup.spice
 
 vsup vdd 0 {vdd}
-xcore vdd 0 out pg vref na kick bgr_core
-xsu vdd 0 pg na kick bgr_startup
+xcore vdd 0 out pg vref na kick bias st en bgr_core
+xsu vdd 0 pg na kick bias st en bgr_startup
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 cload vref 0 5p
 
 * probe, the only ideal elements: v(pg) = v(out) + vinj; iinj drives a current into out

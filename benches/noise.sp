@@ -1,6 +1,8 @@
 visbgr noise: VREF density at 1 kHz
 .include ../cells/visbgr.spice
-xdut vdd 0 vref visbgr
+xdut vdd 0 vref en visbgr
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 vsup vdd 0 dc {vdd} ac 1
 cload vref 0 5p
 .control

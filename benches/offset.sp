@@ -2,13 +2,16 @@ visbgr offset: offset gain and tap ratio
 .include ../cells/bgr_core.spice
 .include ../cells/bgr_startup.spice
 vsup vdd 0 {vdd}
-xmir vdd pg na nb vref bgr_mirror
-xamp vdd 0 tb inn pg kick bgr_amp
+xmir vdd vddc pg na nb vref bgr_mirror
+xamp vdd vddc 0 tb inn pg kick bias en st bgr_amp
 * the known offset: the only ideal element besides the supply
 vos inn ta dc 0
 xres 0 na ta nb tb ne vref bgr_res
 xpnp 0 na ne bgr_pnp
-xsu vdd 0 pg na kick bgr_startup
+xsu vdd 0 pg na kick bias st en bgr_startup
+xpow vdd 0 en pg vref kick vddc bgr_power
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 cload vref 0 5p
 .control
 save v(vref) v(ta) v(na)

@@ -1,6 +1,8 @@
 visbgr psrr: supply rejection at 10 kHz and DC
 .include ../cells/visbgr.spice
-xdut vdd 0 vref visbgr
+xdut vdd 0 vref en visbgr
+* en tied to VDD through a 1 kOhm driver
+ren vdd en 1k
 * {vdd} with a 1 V AC signal; the DC point is the same as the dc bench's
 vsup vdd 0 dc {vdd} ac 1
 cload vref 0 5p

@@ -3,7 +3,7 @@ visbgr model: amplifier offset and input noise
 .option reltol=1e-6 vntol=1e-10
 .include {header}
 .include {netlist}
-xamp vdd 0 inp inn out kick bgr_amp
+xamp vdd vdd 0 inp inn out kick 0 vdd 0 bgr_amp
 vsup vdd 0 {vdd}
 
 * fixture: ideal unity DC feedback from out to inn, so the amplifier settles where out

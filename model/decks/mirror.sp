@@ -5,7 +5,7 @@ visbgr model: mirror output against drain voltage and temperature
 .include {netlist}
 
 * M1 as a diode on a fixed current sets pg; M2 and M3 drains on sources
-xmir vdd pg pg nb d3 bgr_mirror
+xmir vdd vdd pg pg nb d3 bgr_mirror
 vsup vdd 0 {vdd}
 iref pg 0 dc {current} ac 1
 vnb nb 0 dc {drain}

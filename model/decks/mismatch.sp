@@ -6,7 +6,7 @@ visbgr model: one mismatch sample of each block
 vsup vdd 0 {vdd}
 
 * amplifier, in the fixture of amp.sp
-xamp vdd 0 inp inn out kick bgr_amp
+xamp vdd vdd 0 inp inn out kick 0 vdd 0 bgr_amp
 bcm cm 0 v = {cm0} + {cm1} * (temper - 27) + {cm2} * (temper - 27) * (temper - 27)
 bout lvl 0 v = {out0} + {out1} * (temper - 27) + {out2} * (temper - 27) * (temper - 27)
 vsig inp cm dc 0
@@ -14,7 +14,7 @@ binn inn 0 v = v(cm) + v(out) - v(lvl)
 .nodeset v(kick)=0.4 v(out)={out0}
 
 * mirror, as in mirror.sp, both drains at one voltage
-xmir vdd pg pg nb d3 bgr_mirror
+xmir vdd vdd pg pg nb d3 bgr_mirror
 iref pg 0 dc {current}
 vnb nb 0 dc {drain}
 vd3 d3 0 dc {drain}

@@ -5,7 +5,8 @@ visbgr model: the whole circuit's VREF against temperature
 .include {netlist}
 .include {cells}/visbgr.spice
 
-xdut vdd 0 vref visbgr
+xdut vdd 0 vref en visbgr
+ren vdd en 1k
 vsup vdd 0 {vdd}
 cload vref 0 5p
 

@@ -1,0 +1,27 @@
+visbgr standby: supply current with en low, and with en undriven
+.include ../cells/visbgr.spice
+* en held low through a 1.8 V logic driver's 1 kOhm
+vsup vdd 0 pwl(0 0 10u {vdd})
+ven end 0 0
+ren end en 1k
+xdut vdd 0 vref en visbgr
+cload vref 0 5p
+* en left open: the keeper must hold it low
+vsupf vddf 0 pwl(0 0 10u {vdd})
+xflt vddf 0 vreff enf visbgr
+cloadf vreff 0 5p
+.control
+save i(vsup) i(vsupf) v(vref) v(vreff) v(enf)
+tran 1u 1.2m 0 1u
+let idd = -i(vsup)*1e9
+let idd_open = -i(vsupf)*1e9
+let vref_mv = v(vref)*1e3
+let vref_open_mv = v(vreff)*1e3
+let en_open_mv = v(enf)*1e3
+meas tran idd_na avg idd from=1.1m to=1.2m
+meas tran vref_off_mv max vref_mv from=1.1m to=1.2m
+meas tran idd_open_na avg idd_open from=1.1m to=1.2m
+meas tran vref_open_mv max vref_open_mv from=1.1m to=1.2m
+meas tran en_open_mv max en_open_mv from=1.1m to=1.2m
+.endc
+.end
