@@ -9,7 +9,7 @@ CORNER ?= tt
 RUN    ?= build/signoff/visbgr/spec
 LABEL  ?=
 
-.PHONY: all check test signoff sim layout devices crossings plots
+.PHONY: all check test signoff sim layout gds devices crossings plots
 
 all:
 	signoff sim $(CONFIG) dc --corner tt
@@ -22,9 +22,15 @@ devices:
 	cd build/layout/dev && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/devices.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -c '^wrote ' build/layout/dev/magic.log | sed 's/^/device cells written: /'
 
-layout: devices
+gds: devices
 	$(KLAYOUT_PYTHON) layout/bgr_core.py core
+
+# the GDS, its picture, and the coupling to the taps read from its extraction
+layout: gds
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png
+	rm -f build/extracted/bgr_core.spice
+	signoff extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) layout/coupling.py build/extracted/bgr_core.spice out ta tb na nb
 
 test:
 	$(PYTHON) -m pytest -q tests

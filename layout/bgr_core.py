@@ -29,11 +29,18 @@ PIN = {M1: (ly.layer(68, 16), ly.layer(68, 5)),
 
 
 # geometry helpers, all in um
+def snap(v):
+    # x.1b 5 nm grid
+    return round(v / 0.005) * 0.005
+
+
 def box(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
     cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -58,10 +65,14 @@ def via34(cell, x, y):
     stack(cell, x, y, M3, VIA3, M4, 0.2, 0.4)
 
 
-def licon_m1(cell, x, y):
-    # mcon 0.17 on li, met1 pad 0.29 x 0.35 (ct.4, m1.4a)
-    square(cell, MCON, x, y, 0.17)
-    box(cell, M1, x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+def ring_strap(cell, x, y1, y2, spans):
+    """Met1 strap 0.29 wide at x from y1 to y2, with mcon up the ring's li side over each
+    (bottom, top) of spans, about every 4 um (ct.2 spacing 0.19, m1.5 0.06 beside)."""
+    box(cell, M1, x - 0.145, y1, x + 0.145, y2)
+    for bottom, top in spans:
+        n = max(1, round((top - bottom) / 4.0))
+        for i in range(n + 1):
+            square(cell, MCON, x, snap(bottom + i * (top - bottom) / n), 0.17)
 
 
 def label(cell, layer, net, x1, y1, x2, y2):
@@ -72,6 +83,7 @@ def label(cell, layer, net, x1, y1, x2, y2):
     cell.shapes(text).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
+# device cells
 # device cells
 _devices = {}
 
@@ -214,12 +226,19 @@ R0_UNITS = 2
 R0_PARTIAL_LENGTH = 13.5
 R2_UNITS = 11
 R2_PARTIAL_LENGTH = 26.6
+UNIT_LENGTH = 44.0
+
+# R0 and R2 units in two side groups mirrored about the centre column, in chain order:
+# (columns in from the array's end, row), the left group first. R2's last unit and both
+# partial pieces are stacked in the centre column.
+R2_SLOTS = [(1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (2, 0), (2, 1), (3, 1), (3, 0)]
+R0_SLOTS = [(1, 0), (1, 1)]
+RING_SIDE = -0.91     # left side of a res_high_po ring from the unit's centre, 0.17 of li
 
 
 def draw_res():
     cell = ly.create_cell("bgr_res")
-    unit = device("dev_res44")
-    height = unit.dbbox().height()
+    height = device("dev_res44").dbbox().height()
 
     # partial pieces, named by length as devices.tcl names them
     r0_partial = f"dev_res{R0_PARTIAL_LENGTH:g}".replace(".", "p")
@@ -227,90 +246,99 @@ def draw_res():
 
     # set out the grid
     pitch = 2.62                 # psd.2 psdm spacing 0.38 between units
-    row_gap = 4.0                # two track pairs between the rows
-    row_bottom = [7.5, 7.5 + height + row_gap]     # bus and bottom tracks below row 0
-    a_offset, b_offset = 0.7, 1.5    # met1 and met2 track centres from the row edge
-    half = 0.2                   # tracks 0.4 wide, m1.2 / m2.2 spacing 0.14
-    pad_half = 0.295             # end pad half width
-    line_half = 0.2              # met3 drops 0.4 wide, m3.2 spacing 0.3
-    bus = {"vss": 4.9, "tb": 3.9, "nb": 2.9, "ta": 1.9, "na": 0.9}   # met2 bars, m2.2 0.14
-    r2_per_row = (R2_UNITS + 1) // 2
-    r1_per_row = R1_UNITS // 2
-    r1_first = 1 + r2_per_row
-    r0_first = r1_first + R1_UNITS
-
-    def snap(v):
-        # x.1b 5 nm grid
-        return round(v / 0.005) * 0.005
+    gap = 4.8                    # five tracks between the rows
+    row_bottom = [7.5, 7.5 + height + gap]     # bars and two tracks below row 0
+    top0 = row_bottom[0] + height
+    leg_half = 0.13              # met1 legs 0.26 wide, m1.1 0.14
+    half = 0.2                   # met2 tracks 0.4 wide, m2.2 0.14
+    line_half = 0.2              # met3 drops 0.4 wide, m3.2 0.3
+    bus = {"vss": 4.9, "nb": 3.9, "tb": 2.9, "ta": 1.9, "na": 0.9}   # met2 bars, m2.2 0.14
+    side = (R0_UNITS + R2_UNITS - 1) // 4      # columns in each side group
+    centre = 1 + side + R1_UNITS // 2
+    last = 2 * centre                          # the right dummies' column
+    assert len(R2_SLOTS) == R2_UNITS - 1 and len(R0_SLOTS) == R0_UNITS == 2
 
     def col_x(col):
         return col * pitch + 1.12
 
-    def track(row, side, style):
-        offset = a_offset if style == "A" else b_offset
-        if side == "top":
-            return row_bottom[row] + height + offset
-        return row_bottom[row] - offset
+    # Each row has an inner and an outer track on either side, and the gap holds a middle
+    # one. A link between two pads in one row's end strip runs in met2 over the pads.
+    tracks = {"b0i": row_bottom[0] - 0.7, "b0o": row_bottom[0] - 1.5,
+              "t0i": top0 + 0.7, "t0o": top0 + 1.5, "mid": top0 + 2.4,
+              "b1o": row_bottom[1] - 1.5, "b1i": row_bottom[1] - 0.7,
+              "t1i": row_bottom[1] + height + 0.7, "t1o": row_bottom[1] + height + 1.5}
+    ends = {0: ("b0i", "b0o", "t0i", "t0o"), 1: ("b1i", "b1o", "t1i", "t1o")}
+    used = {}
+
+    def run(name, x1, x2, what):
+        # met2 along a track, refused where another link already runs
+        lo, hi = min(x1, x2) - half, max(x1, x2) + half
+        for a, b, other in used.setdefault(name, []):
+            if lo < b + 0.14 and a < hi + 0.14:
+                sys.exit(f"bgr_res layout: {what} runs into {other} on track {name}")
+        used[name].append((lo, hi, what))
+        y = tracks[name]
+        box(cell, M2, lo, y - half, hi, y + half)
 
     # place every piece
     pieces = {}
+    resistors = {"R1A": [], "R1B": [], "R0": [], "R2": []}
 
-    def put(name, dev, col, row, align="bottom"):
-        h = device(dev).dbbox().height()
-        y = row_bottom[row] if align == "bottom" else row_bottom[row] + height - h
-        t, _ = place(cell, dev, col * pitch, y)
+    def put(name, dev, col, y, length, resistor=None):
+        t, bb = place(cell, dev, col * pitch, y)
         pads = sorted((s.dbbox().transformed(t) for s in device(dev).shapes(M1).each()),
                       key=lambda b: b.bottom)
-        pieces[name] = {"x": col_x(col), "row": row, "bottom": pads[0], "top": pads[1]}
+        row = 0 if bb.center().y < top0 + gap / 2 else 1
+        pieces[name] = {"x": col_x(col), "col": col, "row": row, "box": bb,
+                        "bottom": pads[0], "top": pads[1], "length": length}
+        if resistor:
+            resistors[resistor].append(name)
 
-    for k in range(1, R1_UNITS + 1):
-        row, i = divmod(k - 1, r1_per_row)
-        a_col = r1_first + 2 * i if row == 0 else r0_first - 1 - 2 * i
-        b_col = a_col + 1 if row == 0 else a_col - 1
-        put(f"a{k}", "dev_res44", a_col, row)
-        put(f"b{k}", "dev_res44", b_col, row)
-    r2_cols = [(c, 0) for c in range(1, r2_per_row + 1)] + \
-              [(c, 1) for c in range(r2_per_row, 0, -1)]
-    for k in range(1, R2_UNITS + 1):
-        put(f"r2_{k}", "dev_res44", *r2_cols[k - 1])
-    put("r2_p", r2_partial, *r2_cols[R2_UNITS], align="top")
-    for k in range(1, R0_UNITS + 1):
-        put(f"r0_{k}", "dev_res44", r0_first + k - 1, 0)
-    put("r0_p", r0_partial, r0_first, 1)
-    dummies = [(0, 0), (0, 1), (r0_first + R0_UNITS, 0), (r0_first + 1, 1)]
-    for n, (col, row) in enumerate(dummies):
-        put(f"d{n}", "dev_res44", col, row)
+    # interleave R1A and R1B, row 1 the mirror of row 0
+    r1_cols = [c for c in range(1 + side, last - side) if c != centre]
+    per_row = R1_UNITS // 2
+    for k in range(per_row):
+        put(f"a{k + 1}", "dev_res44", r1_cols[2 * k], row_bottom[0], UNIT_LENGTH, "R1A")
+        put(f"b{k + 1}", "dev_res44", r1_cols[2 * k + 1], row_bottom[0], UNIT_LENGTH, "R1B")
+    for k in range(per_row):
+        n = per_row + k + 1
+        put(f"a{n}", "dev_res44", r1_cols[-1 - 2 * k], row_bottom[1], UNIT_LENGTH, "R1A")
+        put(f"b{n}", "dev_res44", r1_cols[-2 - 2 * k], row_bottom[1], UNIT_LENGTH, "R1B")
 
-    # collect pins and bus taps
+    # place the side groups
+    def slot(k, slots):
+        offset, row = slots[k]
+        return (offset if k < len(slots) // 2 else last - offset), row_bottom[row]
+
+    for k in range(R2_UNITS - 1):
+        put(f"r2_{k + 1}", "dev_res44", *slot(k, R2_SLOTS), UNIT_LENGTH, "R2")
+    for k in range(R0_UNITS):
+        put(f"r0_{k + 1}", "dev_res44", *slot(k, R0_SLOTS), UNIT_LENGTH, "R0")
+
+    # stack R2's last unit, R2's piece and R0's piece in the centre column
+    put(f"r2_{R2_UNITS}", "dev_res44", centre, row_bottom[0], UNIT_LENGTH, "R2")
+    put("r2_p", r2_partial, centre, top0 + 0.4, R2_PARTIAL_LENGTH, "R2")
+    r0_height = device(r0_partial).dbbox().height()
+    put("r0_p", r0_partial, centre, row_bottom[1] + height - r0_height, R0_PARTIAL_LENGTH, "R0")
+    assert pieces["r2_p"]["box"].top + 0.38 <= pieces["r0_p"]["box"].bottom
+
+    # end dummies
+    for n, (col, row) in enumerate([(0, 0), (0, 1), (last, 0), (last, 1)]):
+        put(f"d{n}", "dev_res44", col, row_bottom[row], UNIT_LENGTH)
+
+    # wiring helpers
     pins = {net: [] for net in ("vss", "na", "ta", "nb", "tb", "ne", "vref")}
     bar_x = {net: [] for net in bus}
 
-    def via_y(piece, side):
-        # via1 0.3 um inside the pad's outer end
-        pad = piece[side]
-        return pad.top - 0.3 if side == "top" else pad.bottom + 0.3
+    def leg(piece, end, y, dx=0.0):
+        # met1 from the pad's middle to y, via1 there
+        x, y0 = piece["x"] + dx, piece[end].center().y
+        if abs(y - y0) > 0.01:
+            box(cell, M1, x - leg_half, y0, x + leg_half, y)
+        via12(cell, x, y)
 
-    def leg(piece, side, y, style):
-        x = piece["x"]
-        if style == "A":
-            pad = piece[side]
-            box(cell, M1, x - pad_half, pad.bottom if side == "top" else pad.top, x + pad_half, y)
-        else:
-            yv = via_y(piece, side)
-            via12(cell, x, yv)
-            box(cell, M2, x - 0.16, yv, x + 0.16, y)
-
-    def link(p, p_side, q, q_side, y, style):
-        layer = M1 if style == "A" else M2
-        leg(p, p_side, y, style)
-        leg(q, q_side, y, style)
-        x1, x2 = sorted((p["x"], q["x"]))
-        box(cell, layer, x1 - pad_half, y - half, x2 + pad_half, y + half)
-
-    def drop(net, x, y, style):
-        # via stack from the track up to met3, met3 down to the block's bottom edge
-        if style == "A":
-            via12(cell, x, y)
+    def drop(net, x, y):
+        # via2 up from met2 at (x, y), met3 down to the block's bottom edge
         via23(cell, x, y)
         box(cell, M3, x - line_half, 0, x + line_half, y)
         if net in bus:
@@ -318,129 +346,173 @@ def draw_res():
             bar_x[net].append(x)
         pins[net].append((M3, db.DBox(x - line_half, 0, x + line_half, 0.6)))
 
-    def chain(names, first_in, style, cross):
-        """Wire NAMES in series, serpentine along each row; return each link's point on
-        its track."""
-        sides = []
-        in_side = first_in
+    def enter(net, piece, end, name, x=None):
+        # take a chain's end to a track and drop it there
+        y = tracks[name]
+        leg(piece, end, y)
+        x = piece["x"] if x is None else x
+        run(name, piece["x"], x, net)
+        drop(net, x, y)
+
+    def tie(piece, end):
+        # join a pad to its own ring's strap
+        pad = piece[end]
+        box(cell, M1, piece["x"] + RING_SIDE - 0.145, pad.bottom, pad.right, pad.top)
+
+    def chain(names, first_in, route):
+        """Wire NAMES in series. A piece is left at the end opposite the one it was entered
+        at; route(k, p, q, end) names link k's track, or "direct" for a met1 run between
+        the facing pads of one column. Return both ends of every piece and each link's point."""
+        other = {"top": "bottom", "bottom": "top"}
+        sides, points = [], []
+        end_in = first_in
         for n, name in enumerate(names):
-            if n:
-                prev = pieces[names[n - 1]]
-                if pieces[name]["row"] == prev["row"]:
-                    in_side = out_side
-                else:
-                    in_side = "bottom" if pieces[name]["row"] > prev["row"] else "top"
-            out_side = "bottom" if in_side == "top" else "top"
-            sides.append((in_side, out_side))
-        nodes = []
-        for n in range(len(names) - 1):
-            p, q = pieces[names[n]], pieces[names[n + 1]]
-            if p["row"] == q["row"]:
-                y = track(p["row"], sides[n][1], style)
-            else:
-                y = cross
-            link(p, sides[n][1], q, sides[n + 1][0], y, style)
-            nodes.append((p["x"], y))
-        return nodes
+            end_out = other[end_in]
+            sides.append((end_in, end_out))
+            if n + 1 == len(names):
+                break
+            p, q = pieces[name], pieces[names[n + 1]]
+            end_in = end_out if p["row"] == q["row"] else other[end_out]
+            how = route(n + 1, p, q, end_out)
+            if how == "direct":
+                assert p["col"] == q["col"] and end_in != end_out, (name, names[n + 1])
+                y1, y2 = p[end_out].center().y, q[end_in].center().y
+                box(cell, M1, p["x"] - leg_half, y1, p["x"] + leg_half, y2)
+                points.append((p["x"], (y1 + y2) / 2))
+                continue
+            track, dx = how if isinstance(how, tuple) else (how, 0.0)
+            leg(p, end_out, tracks[track], dx)
+            leg(q, end_in, tracks[track], dx)
+            run(track, p["x"] + dx, q["x"] + dx, f"{name}-{names[n + 1]}")
+            points.append((p["x"] + dx, tracks[track]))
+        return sides, points
 
-    t0a, t0b = track(0, "top", "A"), track(0, "top", "B")
-    t1a = track(1, "bottom", "A")
+    # end strips' middles, for links that run over the pads
+    for row in (0, 1):
+        unit = pieces["a1" if row == 0 else f"a{per_row + 1}"]
+        tracks[f"pads{row}b"] = snap(unit["bottom"].center().y)
+        tracks[f"pads{row}t"] = snap(unit["top"].center().y)
 
-    # wire R1A on met1 and R1B on met2, taps after R1_TOP_UNITS
-    for branch, style, top_net, tap_net in (("a", "A", "na", "ta"), ("b", "B", "nb", "tb")):
+    # wire R1A and R1B alike, taps after R1_TOP_UNITS
+    # Links k and k + 2 share a side, so the branches swap inner and outer tracks every
+    # second link. Where the rows meet, the legs stand 0.25 off the pads' middles, so the
+    # two crossing links pass.
+    def r1_route(branch):
+        def route(k, p, q, end):
+            if p["row"] != q["row"]:
+                return ("t0o", -0.25) if branch == "a" else ("b1o", 0.25)
+            inner = ((k - 1) // 2) % 2 == (0 if branch == "a" else 1)
+            return ends[p["row"]][(0 if inner else 1) + (2 if end == "top" else 0)]
+        return route
+
+    r1_ends = {}
+    for branch, top_net, tap_net in (("a", "na", "ta"), ("b", "nb", "tb")):
         names = [f"{branch}{k}" for k in range(1, R1_UNITS + 1)]
-        nodes = chain(names, "top", style, t0a if style == "A" else t0b)
-        first = pieces[names[0]]
-        y = track(0, "top", style)
-        leg(first, "top", y, style)
-        drop(top_net, first["x"], y, style)
-        drop(tap_net, *nodes[R1_TOP_UNITS - 1], style)
+        sides, points = chain(names, "top", r1_route(branch))
+        enter(top_net, pieces[names[0]], sides[0][0], "t0i")
+        drop(tap_net, *points[R1_TOP_UNITS - 1])
+        r1_ends[branch] = (pieces[names[-1]], sides[-1][1])
 
     # join the R1 ends to one vss drop
-    end_a, end_b = pieces[f"a{R1_UNITS}"], pieces[f"b{R1_UNITS}"]
-    leg(end_a, "bottom", t1a, "A")
-    leg(end_b, "bottom", t1a, "A")
-    box(cell, M1, min(end_a["x"], end_b["x"]) - pad_half, t1a - half,
-        max(end_a["x"], end_b["x"]) + pad_half, t1a + half)
-    drop("vss", (end_a["x"] + end_b["x"]) / 2, t1a, "A")
+    (end_a, side_a), (end_b, side_b) = r1_ends["a"], r1_ends["b"]
+    leg(end_a, side_a, tracks["b1i"])
+    leg(end_b, side_b, tracks["b1i"])
+    run("b1i", end_a["x"], end_b["x"], "vss")
+    drop("vss", (end_a["x"] + end_b["x"]) / 2, tracks["b1i"])
 
-    # wire R2 from vref, its partial piece to the left dummy
+    # wire R2 from vref, across to the right group, then up the centre column to vss
+    r2_links = ["b1i", "t1i", "direct", "b0i", "pads0t", "b0i", "direct", "t1i", "direct",
+                "pads0b", "direct"]
     names = [f"r2_{k}" for k in range(1, R2_UNITS + 1)] + ["r2_p"]
-    chain(names, "top", "A", t0a)
-    first = pieces["r2_1"]
-    leg(first, "top", t0a, "A")
-    drop("vref", first["x"], t0a, "A")
-    end, dummy = pieces["r2_p"], pieces["d1"]
-    y = snap(end["bottom"].center().y)
-    box(cell, M1, dummy["x"], y - half, end["x"], y + half)
+    sides, _ = chain(names, "top", lambda k, p, q, end: r2_links[k - 1])
+    enter("vref", pieces["r2_1"], sides[0][0], "t1i", x=col_x(0))
+    tie(pieces["r2_p"], sides[-1][1])
 
-    # wire R0 from nb to ne
-    # R0 crosses between the rows on the upper track, clear of its own nb drop.
+    # wire R0 from nb, across the gap, to its piece at the top of the centre column
+    r0_links = ["mid", "pads1t"]
     names = [f"r0_{k}" for k in range(1, R0_UNITS + 1)] + ["r0_p"]
-    chain(names, "top", "A", t1a)
-    first = pieces["r0_1"]
-    leg(first, "top", t0a, "A")
-    drop("nb", first["x"], t0a, "A")
-    end = pieces["r0_p"]
-    y = snap(end["top"].center().y)
-    x = end["x"] + 0.9          # m3.2 clear of the nb drop below
-    box(cell, M1, end["x"], y - half, x + 0.16, y + half)
-    drop("ne", x, y, "A")
+    sides, _ = chain(names, "bottom", lambda k, p, q, end: r0_links[k - 1])
+    enter("nb", pieces["r0_1"], sides[0][0], "b0i")
+    end = snap(pieces["r0_p"][sides[-1][1]].center().y)
+    via12(cell, col_x(centre), end)
+    drop("ne", col_x(centre), end)
 
-    # strap the dummies and their rings to vss
-    for name in ("d0", "d1", "d2", "d3"):
-        d = pieces[name]
-        bottom, top = d["bottom"].bottom - 0.805, d["top"].top + 0.805
-        for y in (bottom + 0.21, top - 0.21):     # mcon on the ring's end strips
-            licon_m1(cell, d["x"], y)
-        box(cell, M1, d["x"] - pad_half, bottom + 0.035, d["x"] + pad_half, top - 0.035)
-    left, right0, right1 = pieces["d0"], pieces["d2"], pieces["d3"]
-    box(cell, M1, left["x"] - pad_half, bus["vss"] - 0.16, left["x"] + pad_half, pieces["d1"]["top"].top)
-    box(cell, M1, right0["x"] - pad_half, bus["vss"] - 0.16, right0["x"] + pad_half, right0["top"].top)
-    for d in (left, right0):
-        via12(cell, d["x"], bus["vss"])
-        bar_x["vss"].append(d["x"])
-    # bring the upper right dummy down on met2 over R0
-    yv = via_y(right1, "bottom")
-    via12(cell, right1["x"], yv)
-    box(cell, M2, right1["x"] - 0.16, bus["vss"], right1["x"] + 0.16, yv)
-    bar_x["vss"].append(right1["x"])
+    # strap every ring to the vss bar, the dummies' pads too
+    stacks = {}
+    for name, piece in pieces.items():
+        stacks.setdefault(piece["col"], []).append(piece)
+        if name.startswith("d"):
+            tie(piece, "bottom")
+            tie(piece, "top")
+    for col, stack in stacks.items():
+        x = col_x(col) + RING_SIDE
+        top = max(p["box"].top for p in stack) - 0.15    # m1.4 0.03 past the last mcon
+        ring_strap(cell, x, bus["vss"], top,
+                   [(p["box"].bottom + 0.3, p["box"].top - 0.3) for p in stack])
+        via12(cell, x, bus["vss"])
+        bar_x["vss"].append(x)
 
-    # place the tap capacitors beside the rows
-    mim_h = device("dev_mim44").dbbox().height()
-    row_right = (r0_first + R0_UNITS) * pitch + 2.24
-    # The riser that climbs highest sits furthest left, so no riser crosses a jog.
-    riser = {"tb": row_right + 1.0, "nb": row_right + 2.0, "ta": row_right + 3.0,
+    # place the tap capacitors beside the array, ta's below tb's
+    mim = device("dev_mim44").dbbox()
+    row_right = last * pitch + 2.24
+    riser = {"nb": row_right + 1.0, "tb": row_right + 2.0, "ta": row_right + 3.0,
              "na": row_right + 4.0}      # m2.2 spacing 0.14
-    cap_x = riser["na"] + 3.0
-    caps = (("ta", "na", row_bottom[0]), ("tb", "nb", row_bottom[0] + mim_h + 2.0))  # capm.2b 1.2
-    for top_net, bottom_net, y0 in caps:
-        place(cell, "dev_mim44", cap_x, y0)
+    cap_x = riser["na"] + 4.0
+    lower = row_bottom[0]
+    upper = lower + mim.height() + 2.0   # capm.11 1.34 from the other plate's met3
+    place(cell, "dev_mim44", cap_x, lower)
+    place(cell, "dev_mim44", cap_x, upper)
 
-        # reach the bottom plate from a met3 tab
-        yb = y0 + 1.6
-        box(cell, M3, cap_x - 1.4, yb - 0.6, cap_x + 0.5, yb + 0.6)
-        via23(cell, cap_x - 0.8, yb)
+    # Every riser climbs the same height from its bar, so the bars' order sets the ends'
+    # order and no riser crosses a jog. na and ta end level with the lower plate; tb and
+    # nb reach the upper one by short turns.
+    climb = lower + mim.height() - 1.4 - bus["ta"]
+    end_y = {net: bus[net] + climb for net in riser}
+    land = {"na": cap_x - 0.8, "ta": cap_x - 2.0, "tb": cap_x - 3.0, "nb": cap_x - 1.6}
+    for net in riser:
+        x, y = riser[net], end_y[net]
+        box(cell, M2, x - half, bus[net] - half, x + half, y + half)
+        box(cell, M2, x - half, y - half, land[net] + half, y + half)
+        via23(cell, land[net], y)
+        bar_x[net].append(x)
 
-        # bring the top plate out on met4 to a met3 island (capm.2b_a 1.2 from the plate)
-        yt = y0 + mim_h - 2.4
-        xi = cap_x - 2.0
-        box(cell, M4, xi - 0.6, yt - 0.6, cap_x + 1.0, yt + 0.6)
-        box(cell, M3, xi - 0.6, yt - 0.6, xi + 0.6, yt + 0.6)
-        via34(cell, xi, yt)
-        via23(cell, xi, yt)
+    # reach na's bottom plate by a met3 tab
+    y = end_y["na"]
+    box(cell, M3, land["na"] - 0.3, y - 0.3, cap_x + 0.5, y + 0.3)
 
-        # run the risers up from the bus and jog to the plates
-        for net, x_end, y in ((bottom_net, cap_x - 0.8, yb), (top_net, xi, yt)):
-            xr = riser[net]
-            box(cell, M2, xr - half, bus[net] - half, xr + half, y + half)
-            box(cell, M2, xr - half, y - half, x_end + half, y + half)
-            bar_x[net].append(xr)
+    # reach nb's bottom plate by a met3 tab turned up beside the lower plate
+    y, turn = end_y["nb"], upper + 0.7
+    box(cell, M3, land["nb"] - 0.3, y - 0.3, land["nb"] + 0.3, turn + 0.3)
+    box(cell, M3, land["nb"] - 0.3, turn - 0.3, cap_x + 0.5, turn + 0.3)
+
+    # bring each top plate down on met4 to a met3 island (capm.11 1.34 from either plate)
+    y = end_y["ta"]
+    box(cell, M3, land["ta"] - 0.3, y - 0.3, land["ta"] + 0.3, y + 0.3)
+    box(cell, M4, land["ta"] - 0.3, y - 0.3, cap_x + 1.0, y + 0.3)
+    via34(cell, land["ta"], y)
+    y, turn = end_y["tb"], upper + 1.4
+    box(cell, M3, land["tb"] - 0.3, y - 0.3, land["tb"] + 0.3, y + 0.3)
+    box(cell, M4, land["tb"] - 0.3, y - 0.3, land["tb"] + 0.3, turn + 0.3)
+    box(cell, M4, land["tb"] - 0.3, turn - 0.3, cap_x + 1.0, turn + 0.3)
+    via34(cell, land["tb"], y)
 
     # draw the bus bars
     for net, y in bus.items():
         box(cell, M2, min(bar_x[net]) - half, y - half, max(bar_x[net]) + half, y + half)
 
+    # report the tap risers and each resistor's centroid, weighted by drawn length
+    rise = {net: climb + land[net] - riser[net] for net in ("ta", "tb")}
+    print(f"bgr_res: tap risers ta {rise['ta']:.2f} um, tb {rise['tb']:.2f} um")
+    array = db.DBox()
+    for piece in pieces.values():
+        array += piece["box"]
+    for resistor, names in resistors.items():
+        weight = sum(pieces[n]["length"] for n in names)
+        x = sum(pieces[n]["length"] * pieces[n]["box"].center().x for n in names) / weight
+        y = sum(pieces[n]["length"] * pieces[n]["box"].center().y for n in names) / weight
+        dx, dy = (round(v, 2) + 0.0 for v in (x - array.center().x, y - array.center().y))
+        print(f"bgr_res: {resistor} centroid x {x:.2f} um, {dx:+.2f} um from the array's "
+              f"centre ({dy:+.2f} um in y)")
     return cell, pins
 
 
@@ -529,8 +601,48 @@ def draw_mirror():
 
 
 # amplifier
-AMP_TRACKS = ["vdd", "vss", "inp", "inn", "out", "kick", "pb", "pc", "rs", "cs", "d1", "o1",
-              "xd", "xo", "nc", "vcn"]
+# Channel tracks from the bottom edge up, one a net. Each input lies between two vss tracks,
+# the later ones guards, so only vss descends across the inputs; vdd shields them from out.
+AMP_TRACKS = ["vss", "inp", "vss", "inn", "vss", "vdd", "out", "kick", "pb", "pc", "rs", "cs",
+              "d1", "o1", "xd", "xo", "nc", "vcn"]
+AMP_PINS = ["out", "kick", "vdd", "inp", "vss", "inn"]     # left to right on the bottom edge
+
+# device columns left to right, each (device, [(source, gate, drain), ...], ring net) from
+# the bottom up; a device is added as a row, a segment or a column here, and a net new to
+# the amplifier needs its track in AMP_TRACKS
+PAIR_A, PAIR_B = ("cs", "inn", "d1"), ("cs", "inp", "o1")
+LOAD_A, LOAD_B = ("vss", "d1", "d1"), ("vss", "d1", "o1")
+AMP_COLUMNS = [
+    # bias cell, xbn1 in the middle of its four
+    [("dev_n8l8", [("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "kick"),
+                   ("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "pc")], "vss")],
+
+    # pmos units, bias pair in the middle
+    [("dev_p2l10", [("vdd", "pb", "out"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
+                    ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "vcn"),
+                    ("vdd", "pb", "pb"), ("vdd", "pb", "kick"),
+                    ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
+                    ("vdd", "pb", "cs"), ("vdd", "pb", "out"), ("vdd", "pb", "out")], "vdd")],
+
+    # input pair in common centroid, A B B A / B A A B
+    [("dev_p12l20", [PAIR_A, PAIR_B, PAIR_B, PAIR_A], "vdd")],
+    [("dev_p12l20", [PAIR_B, PAIR_A, PAIR_A, PAIR_B], "vdd")],
+
+    # load mirror interdigitated
+    [("dev_n12l20", [LOAD_A, LOAD_B, LOAD_A, LOAD_B], "vss")],
+    [("dev_n12l20", [LOAD_B, LOAD_A, LOAD_B, LOAD_A], "vss")],
+
+    # Ahuja buffer, its common-gate bias diode on top
+    [("dev_p16l4", [("xd", "pc", "d1"), ("xo", "pc", "o1")], "vdd")],
+    [("dev_p16l20", [("vdd", "pb", "xd"), ("vdd", "pb", "xo")], "vdd"),
+     ("dev_p1l20", [("vdd", "pc", "pc")], "vdd")],
+    [("dev_n1l1", [("xd", "vdd", "vdd"), ("xo", "vdd", "vdd")], "vss")],
+
+    # second stage, cascode bias diode on top
+    [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
+     ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")],
+    [("dev_n10l1", [("nc", "vcn", "out")], "vss")],
+]
 
 
 def boundary(name):
@@ -548,10 +660,14 @@ def draw_amp():
     track_pitch = 0.9    # met3 tracks 0.4 wide, m3.2 spacing 0.3
     pin_width = 0.4
 
-    # set out the channel, one met3 track a net
-    track = {net: 1.5 + k * track_pitch for k, net in enumerate(AMP_TRACKS)}
+    # set out the channel
+    rows = [(net, 1.5 + k * track_pitch) for k, net in enumerate(AMP_TRACKS)]
+    track = {}
+    for net, y in rows:
+        track.setdefault(net, y)
+    guards = [y for net, y in rows if track[net] != y]
     reach = {}
-    base = max(track.values()) + 3.0
+    base = rows[-1][1] + 3.0
 
     def connect(net, x, y):
         # met2 down from (x, y) to the net's track, via2 onto it
@@ -653,12 +769,14 @@ def draw_amp():
             connect(net, x, top[net])
         return xc + reach_right
 
-    # drop the pins at the left, met2 from each track to the bottom edge
+    # drop the pins at the left, met2 from each track to the bottom edge, vss's past its guards
     pins = {}
-    for k, net in enumerate(["vdd", "vss", "inp", "inn", "out", "kick"]):
+    for k, net in enumerate(AMP_PINS):
         x = 1.0 + k * 1.0           # m2.2 spacing 0.14
-        box(cell, M2, x - pin_width / 2, 0, x + pin_width / 2, track[net])
-        via23(cell, x, track[net])
+        stops = [track[net]] + (guards if net == "vss" else [])
+        box(cell, M2, x - pin_width / 2, 0, x + pin_width / 2, max(stops))
+        for y in stops:
+            via23(cell, x, y)
         reach[net] = (x, x)
         pins[net] = [(M2, db.DBox(x - pin_width / 2, 0, x + pin_width / 2, 1.0))]
     left = 8.0
@@ -666,11 +784,18 @@ def draw_amp():
     # chain the bias resistor, 9 units from rs to vss
     unit = device("dev_res44").dbbox()
     res_pitch = 2.62             # psd.2 spacing 0.38 between units
-    pad_y = {"bottom": base - unit.bottom - 23.0, "top": base - unit.bottom + 23.0}
+    middle = base - unit.bottom
+    pad_y = {"bottom": middle - 23.0, "top": middle + 23.0}
     unit_x = [left + unit.right + k * res_pitch for k in range(9)]
     for x in unit_x:
         cell.insert(db.DCellInstArray(device("dev_res44").cell_index(),
-                                      db.DCplxTrans(1, 0, False, x, base - unit.bottom)))
+                                      db.DCplxTrans(1, 0, False, x, middle)))
+
+        # strap the ring between the links to the vss track
+        y1, y2 = pad_y["bottom"] + 0.85, pad_y["top"] - 0.85     # m1.2 0.14 from the links
+        ring_strap(cell, x + RING_SIDE, y1, y2, [(y1 + 0.15, y2 - 0.15)])
+        via12(cell, x + RING_SIDE, y1 + 0.15)
+        connect("vss", x + RING_SIDE, y1 + 0.15)
     for k in range(8):
         end = "bottom" if k % 2 == 0 else "top"
         box(cell, M1, unit_x[k] - 0.295, pad_y[end] - 0.5, unit_x[k + 1] + 0.295, pad_y[end] + 0.5)
@@ -680,40 +805,9 @@ def draw_amp():
     connect("vss", unit_x[8], pad_y["bottom"])
     left = unit_x[8] + unit.right + column_gap
 
-    # stack the bias cell, xbn1 in the middle of its four
-    left = column(left, [("dev_n8l8", [("rs", "kick", "pb"), ("rs", "kick", "pb"),
-                                       ("vss", "kick", "kick"),
-                                       ("rs", "kick", "pb"), ("rs", "kick", "pb"),
-                                       ("vss", "kick", "pc")], "vss")]) + column_gap
-
-    # stack the pmos units, bias pair in the middle
-    unit_rows = [("vdd", "pb", "out"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
-                 ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "vcn"),
-                 ("vdd", "pb", "pb"), ("vdd", "pb", "kick"),
-                 ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
-                 ("vdd", "pb", "cs"), ("vdd", "pb", "out"), ("vdd", "pb", "out")]
-    left = column(left, [("dev_p2l10", unit_rows, "vdd")]) + column_gap
-
-    # place the input pair as a common centroid, A B B A / B A A B
-    a, b = ("cs", "inn", "d1"), ("cs", "inp", "o1")
-    left = column(left, [("dev_p12l20", [a, b, b, a], "vdd")]) + column_gap
-    left = column(left, [("dev_p12l20", [b, a, a, b], "vdd")]) + column_gap
-
-    # interdigitate the load mirror
-    a, b = ("vss", "d1", "d1"), ("vss", "d1", "o1")
-    left = column(left, [("dev_n12l20", [a, b, a, b], "vss")]) + column_gap
-    left = column(left, [("dev_n12l20", [b, a, b, a], "vss")]) + column_gap
-
-    # stack the Ahuja buffer, its common-gate bias diode on top
-    left = column(left, [("dev_p16l4", [("xd", "pc", "d1"), ("xo", "pc", "o1")], "vdd")]) + column_gap
-    left = column(left, [("dev_p16l20", [("vdd", "pb", "xd"), ("vdd", "pb", "xo")], "vdd"),
-                         ("dev_p1l20", [("vdd", "pc", "pc")], "vdd")]) + column_gap
-    left = column(left, [("dev_n1l1", [("xd", "vdd", "vdd"), ("xo", "vdd", "vdd")], "vss")]) + column_gap
-
-    # stack the second stage, cascode bias diode on top
-    left = column(left, [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
-                         ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")]) + column_gap
-    left = column(left, [("dev_n10l1", [("nc", "vcn", "out")], "vss")]) + column_gap
+    # stack the device columns
+    for segments in AMP_COLUMNS:
+        left = column(left, segments) + column_gap
 
     # place Cc, bottom plate on out through a met3 tab
     mim = device("dev_mim60").dbbox()
@@ -735,28 +829,30 @@ def draw_amp():
     via23(cell, island_x, island_y)
     connect("xo", island_x, island_y)
 
-    # draw the tracks
+    # draw the tracks, the guards from the vss pin as far as either input runs
     for net, (lo, hi) in reach.items():
         box(cell, M3, lo - 0.2, track[net] - 0.2, hi + 0.2, track[net] + 0.2)
+    far = max(reach["inp"][1], reach["inn"][1])
+    for y in guards:
+        box(cell, M3, pins["vss"][0][1].center().x - 0.2, y - 0.2, far + 0.2, y + 0.2)
 
     size = cell.dbbox()
     print(f"bgr_amp: {size.width():.2f} x {size.height():.2f} um")
     return cell, pins
 
 
+# the core's ports and channel tracks from the blocks down: each tap runs between the other
+# tap and its own side's node, and out between the supplies, clear of both taps
+CORE_PORTS = ("vdd", "vss", "out", "pg", "vref", "na", "kick")
+CORE_TRACKS = ("ne", "nb", "tb", "ta", "na", "vref", "pg", "kick", "vdd", "out", "vss")
+
+
 def draw_core():
     top = ly.create_cell("bgr_core")
-
-    # draw the blocks left to right, each with its ports' nets in bgr_core
-    blocks = [(*draw_pnp(), {}), (*draw_res(), {}), (*draw_mirror(), {})]
-    try:
-        blocks.append((*draw_amp(), {"inp": "tb", "inn": "ta"}))
-    except NotImplementedError:
-        print("bgr_core layout: no amplifier yet, its place left empty")
+    blocks = [(*draw(), nets) for draw, nets in CORE_BLOCKS]
 
     # stack the channel tracks, supplies at the bottom
-    ports = ("vdd", "vss", "out", "pg", "vref", "na", "kick")
-    order = ("ne", "nb", "ta", "tb", "na", "vref", "pg", "out", "kick", "vdd", "vss")
+    ports, order = CORE_PORTS, CORE_TRACKS
     wide = {"vdd": 1.0, "vss": 1.0}    # others 0.5, m2.1 0.14
     space = 0.5                        # m2.2 0.14
     gap = 3.0                          # nwell.2a 1.27, clear of the tap rings
@@ -785,6 +881,8 @@ def draw_core():
                      if pin.bottom - bb.bottom < 0.005 and pin.width() <= 2.0]
             if not found:
                 sys.exit(f"bgr_core layout: {cell.name} has no {port} pin on its bottom edge")
+            if net not in drops:
+                sys.exit(f"bgr_core layout: no channel track for {net} of {cell.name}")
             drops[net] += found
         x += bb.width() + gap
 
@@ -814,6 +912,11 @@ def draw_core():
     print(f"bgr_core: {size.width():.2f} x {size.height():.2f} um")
     return top, {}
 
+
+# the core's blocks left to right, each with its ports' nets in bgr_core; a block added here
+# drops its bottom-edge pins to CORE_TRACKS
+CORE_BLOCKS = [(draw_pnp, {}), (draw_res, {}), (draw_mirror, {}),
+               (draw_amp, {"inp": "tb", "inn": "ta"})]
 
 BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "amp": draw_amp,
           "core": draw_core}
