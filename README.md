@@ -87,13 +87,34 @@ target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.m
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 
 `make layout` draws `bgr_core` from `layout/bgr_core.py`: the pnp array as a 3 x 3 common
-centroid (Q1 in the centre) in a ring of 16 dummies, the resistor units in two
-interdigitated rows with end dummies and the tap capacitors beside them, the mirror as one
-column with M1 to M3 interleaved between dummies, and the amplifier with its pair in common
-centroid, its load mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit
-in one row over a channel of met2 tracks, one a net, wired by straight met3 drops. Each
-device is drawn by Magic's own sky130 generator (`layout/devices.tcl`). The PNG above is
-made by `make layout` (`layout/png.py`); the GDS is never committed.
+centroid (Q1 in the centre) in a ring of 16 dummies; the resistor units in two rows with end
+dummies and the tap capacitors beside them; the mirror as one column with M1 to M3
+interleaved between dummies; and the amplifier with its pair in common centroid, its load
+mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit in one row over a
+channel of met2 tracks, one a net, wired by straight met3 drops. Each device is drawn by
+Magic's own sky130 generator (`layout/devices.tcl`). The PNG above is made by `make layout`
+(`layout/png.py`); the GDS is never committed.
+
+In the resistor array, R1A and R1B are interdigitated and wired alike (met1 legs, met2
+tracks). R0 and R2 are split into two side groups mirrored about the centre column, where
+R2's last unit and both partial pieces are stacked, so every resistor's centroid lies on
+that column. Every res_high_po ring, the amplifier's bias resistor included, is strapped to
+vss in met1. Both tap risers climb the same height between the same kind of neighbours. In
+the amplifier's channel each input runs between two vss tracks, and in the core's channel
+out runs between the supplies, clear of both taps.
+
+`make layout` prints each resistor's centroid and, from the extracted core
+(`signoff extract`, read by `layout/coupling.py`), the coupling from out to the taps. On
+commit 950c450 it read:
+
+| Figure | R1A | R1B | R0 | R2 |
+|---|---|---|---|---|
+| Centroid from the array's centre, x | 0.00 um | 0.00 um | 0.00 um | 0.00 um |
+| Centroid from the array's centre, y | 0.00 um | 0.00 um | +5.65 um | -1.61 um |
+
+| Coupling from out (extracted core) | ta | tb | na | nb |
+|---|---|---|---|---|
+| Capacitance | 0.210 fF | 0.216 fF | 0.000 fF | 0.000 fF |
 
 ## Commands
 
@@ -101,7 +122,10 @@ made by `make layout` (`layout/png.py`); the GDS is never committed.
 - `make check` is what CI runs (`.ci/run` installs the Python packages first): the tests
   (`pytest`), `make layout`, then `signoff run` on every configuration in `signoff/`
   (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit).
-- `make layout` writes `build/gds/bgr_core.gds` and `doc/plots/bgr_core_layout.png`.
+- `make layout` writes `build/gds/bgr_core.gds` and `doc/plots/bgr_core_layout.png`, extracts
+  the core and prints the centroids and couplings above. It fails if the extraction does.
+- `make gds` writes the GDS alone. The planted layout faults build with it, because the
+  extraction stops at the LVS mismatch that `cc_past_buffer` plants.
 - `make crossings` runs dc, loop, psrr and startup at every crossing of process, resistor and
   capacitor corner, temperature and supply, and writes `doc/crossings.md`.
 - `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing.

@@ -270,9 +270,11 @@ The curves are drawn by `make plots` from the spec folder of the signoff run of 
 
 ![bgr_core layout](plots/bgr_core_layout.png)
 
-The drawn core measures 508.8 x 126.2 um (64 231 um²). The pnp array is a 3 x 3 common
-centroid (Q1 in the centre) in a ring of 16 dummies. The resistor units sit in two
-interdigitated rows with end dummies and the tap capacitors beside them. M1 to M3 are one
+The drawn core measures 507.2 x 126.2 um (64 026 um²). The pnp array is a 3 x 3 common
+centroid (Q1 in the centre) in a ring of 16 dummies. The resistor units sit in two rows with
+end dummies and the tap capacitors beside them: R1A and R1B interdigitated, R0 and R2 in two
+mirrored side groups and the centre column, so every resistor's centroid lies on the
+array's centre column. Every resistor's guard ring is strapped to vss. M1 to M3 are one
 interleaved column between dummies. The amplifier has its pair in common centroid, its load
 mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit in one row over a
 channel of met2 tracks and are wired by straight met3 drops. The core is DRC and LVS clean

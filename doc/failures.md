@@ -8,7 +8,9 @@ schematic (wire loads removed from the drawn blocks) at the corner named, on the
 that attempt, except where a note names the extracted core (the CI run or `make crossings`
 of commit 45b444e); the figures of the final circuit are those of the README. Note 12 comes
 from the model bench (`signoff sim signoff/visbgr.toml model` at the five corners, extracted
-core) on commits 1066cf1 and 69c7f71.
+core) on commits 1066cf1 and 69c7f71. Notes 13 and 14 come from the redrawn resistor array and
+channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only drc,lvs` and
+`make layout`'s extraction on the working copy before commit 950c450.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
@@ -174,3 +176,23 @@ core) on commits 1066cf1 and 69c7f71.
 - **Fix:** every model deck runs at reltol = 1e-6 and vntol = 1e-10. The same point reads
   -241.1 uV, and err_mv falls to 0.094 mV at ff. The bench's time is unchanged (30 s a
   corner).
+
+## 13. The strapped resistor array failed DRC
+- **Failed:** the first build with every resistor ring strapped to vss failed DRC (LVS
+  matched): 1888 mcon and 58 metal and via vertices off the 5 nm grid (x.1b), 161 mcon
+  narrower than 0.17 um, and 174 mcon not enclosed by met1 (met1.4).
+- **Cause:** the strap's mcon were spread evenly between the ring's ends, and the links run
+  over the pads took the pads' middles, both off the grid. Each strap also stopped at its
+  last mcon's centre.
+- **Fix:** the layout script snaps every box and square to the 5 nm grid, and each strap
+  runs 0.065 um past its last mcon. DRC is clean.
+
+## 14. out still coupled twice as much to ta as to tb
+- **Failed:** with each input between vss guards in the amplifier's channel, the extracted
+  core read 0.401 fF from out to ta against 0.216 fF to tb.
+- **Cause:** the core's channel ran out four tracks from ta and five from tb over about
+  155 um.
+- **Tried:** out on the amplifier's top track read 0.772 and 0.587 fF, because it then runs
+  just under the pair's gates. Moved 3, 6 or 9 tracks up from beside vdd, it read 0.39 to
+  0.40 and 0.20 to 0.22 fF, so the amplifier's channel was not the cause.
+- **Fix:** out runs between vdd and vss in the core's channel: 0.210 fF to ta, 0.216 fF to tb.
