@@ -110,6 +110,12 @@ status is that of the last signoff run named in the README.
      - Schematic [[cell]] entries for bgr_amp and bgr_mirror.
      - model bench at every corner.
      - Closed
+   * - R17
+     - The extraction counts the metal4-over-metal3 overlap inside each MIM as wiring: 310 fF across Cc and 171 and 173 fF across the two Ct, which the top plate shields in silicon. It raises the extracted phase margin by 1.3 to 1.9 deg.
+     - Medium
+     - None in the design, because the error is the extraction's. The loop_mimfree bench removes the capacitance between each MIM's own terminals from a copy of the extracted netlist, and every extracted phase margin in the README and the datasheet states the bias.
+     - tests/test_loop_mimfree.py; phase_margin_mimfree at every corner (README, Phase margin without the MIM overlap).
+     - Open: tool, in signoff/pending
    * - S1
      - The start-up dropped kick once Q1 conducted while the bias cell was still dead; a slow ramp left VREF near VDD.
      - High

@@ -46,8 +46,9 @@ three runs:
 | Parameter | Conditions | Schematic | Extracted core | Model | Limit |
 |---|---|---|---|---|---|
 | Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot (model: 5000) | 1.00 in every group | 1.00 in every group | 0.999 to 1.000 | ≥ 0.95 |
-| Phase margin | 5 corners, 5 pF on VREF | 73.4 deg (ff_cold) | 72.2 deg (ff_cold) | | ≥ 55 deg |
-| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | | 72.2 deg (ff_cold) | | ≥ 55 deg |
+| Phase margin | 5 corners, 5 pF on VREF | 73.4 deg (ff_cold) | 72.2 deg (ff_cold), flattered by the MIM overlap; without it: 70.3 deg (ff_cold) | | ≥ 55 deg |
+| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | | 72.2 deg (ff_cold), flattered by the MIM overlap; without it: 70.3 deg (ff_cold, visbgr's `loop_mimfree` on the same core) | | ≥ 55 deg |
+| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF (`loop_mimfree`, run of 40b7eb3 below) | | 70.3 deg (ff_cold) | | ≥ 55 deg (project) |
 | Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 64.4 us (ss_cold) | 68.5 us (ss_cold) | | ≤ 100 us |
 | Drift, box method | -40 to 125 C, 5 corners | 28.9 ppm/C (ff_cold) | 28.9 ppm/C (ff_cold) | | ≤ 60 ppm/C |
 | Supply rejection at 10 kHz | 5 corners | 47.9 dB (fs_hot) | 51.4 dB (fs_hot) | | ≥ 40 dB (plan: 46) |
@@ -81,6 +82,35 @@ resistor and capacitor corners, both temperature ends and both supplies, on the 
 core. Every row holds in all 40 cases of each bench; the one miss of the plan's 46 dB rejection
 target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.md` and in
 `signoff/pending`.
+
+### Phase margin without the MIM overlap
+
+Magic counts the metal4-over-metal3 overlap inside each `cap_mim_m3_1` as wiring
+capacitance, although the capacitor's top plate shields it in silicon. The extracted core
+therefore carries 309.98 fF from `out` to `xamp_xo` across Cc, and 170.91 fF (`na` to `ta`)
+and 173.05 fF (`nb` to `tb`) across the two Ct. This capacitance does not exist, and it
+raises every extracted phase margin above. The `loop_mimfree` bench
+(`benches/loop_mimfree.py`) removes every capacitor between the two terminals of a MIM
+from a copy of the extracted netlist and runs the loop deck on that copy. It prints what it
+removed for each MIM and fails when it finds no MIM or nothing to remove, so it cannot
+pass on a schematic. Its row `phase_margin_mimfree` stands in for the locked phase margin
+row, and the extraction's error stays open in `signoff/pending` (`extraction_mim_overlap`).
+
+The figures below come from `signoff sim signoff/visbgr.toml loop --corner C` and
+`signoff sim signoff/visbgr.toml loop_mimfree --corner C` on commit 40b7eb3, run at each
+corner one after another. The core is the extracted layout and the start-up its schematic.
+
+| Corner | Phase margin, extracted | Without the MIM overlap | Difference |
+|---|---|---|---|
+| tt | 77.63 deg | 76.26 deg | -1.37 deg |
+| ss_cold | 79.21 deg | 77.92 deg | -1.29 deg |
+| fs_hot | 76.13 deg | 74.76 deg | -1.37 deg |
+| ff_cold | 72.23 deg | 70.30 deg | -1.93 deg |
+| ff_hot | 75.52 deg | 74.05 deg | -1.47 deg |
+
+The unity-gain frequency rises by about 4 % without the overlap (77.7 to 80.7 kHz at tt,
+117.5 to 122.4 kHz at ff_cold). The same 653.94 fF in three capacitors was removed at
+every corner.
 
 ## Layout
 
@@ -122,7 +152,7 @@ off. While rows or parts stand in `signoff/pending`, the best it can say is SIGN
 | Path | What |
 |---|---|
 | `cells/` | the circuit, one block a file, each size with its reason |
-| `benches/` | ngspice decks and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`); `crossings.toml` and `crossings.py` for the crossing sweep |
+| `benches/` | ngspice decks and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`); `loop_mimfree.py`, the loop bench without the MIM overlap; `crossings.toml` and `crossings.py` for the crossing sweep |
 | `layout/` | `bgr_core.py` (the layout script), `devices.tcl` (device cells), `png.py` |
 | `model/` | the model of VREF: `core.py` (the equations), `fits.py` (the block fits), `bench.py` (the model bench) and `decks/` (the block simulations it fills in and runs) |
 | `signoff/` | `visbgr.toml` and `bgr_core.toml`, the locked limits' copies, `pending` |

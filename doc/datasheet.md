@@ -81,6 +81,9 @@ and the limit is the specification's. The source column names the netlist and th
   label these figures "schematic", because one listed cell still is.
 - B: `signoff run signoff/bgr_core.toml` on commit 69c7f71, the extracted core alone.
 - M: the model bench in run A, against the transistors of run A.
+- C: `signoff sim signoff/visbgr.toml loop_mimfree --corner C` at each corner on commit
+  40b7eb3, extracted core and start-up schematic. The plain loop bench, run beside it on
+  the same commit, reads the figures of run A.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -96,7 +99,8 @@ and the limit is the specification's. The source column names the netlist and th
 | Supply rejection at 10 kHz | 5 corners | 51.4 dB | 57.2 dB | 63.2 dB | ≥ 40 dB | extracted, A |
 | Supply rejection at 1 Hz | 5 corners | 49.1 dB | 75.8 dB | 77.0 dB | | extracted, A |
 | Supply rejection, lowest from 1 Hz to 1 MHz | 5 corners, at 250 to 320 kHz | 19.0 dB | 20.3 dB | 20.9 dB | | extracted, A |
-| Phase margin, 5 pF on VREF | 5 corners | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, A |
+| Phase margin, 5 pF on VREF | 5 corners, flattered by the MIM overlap (next row) | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, A |
+| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF | 70.3 deg | 76.3 deg | 77.9 deg | ≥ 55 deg (project) | extracted, C |
 | Unity-gain frequency of the loop | 5 corners | 66 kHz | 78 kHz | 118 kHz | | extracted, A |
 | Gain margin | 5 corners | 11.9 dB | 13.1 dB | 15.8 dB | | extracted, A |
 | DC loop gain | 5 corners | 81.2 dB | 86.7 dB | 87.9 dB | ≥ 60 dB (project) | extracted, A |
@@ -109,7 +113,7 @@ and the limit is the specification's. The source column names the netlist and th
 | Output noise density at 1 kHz | tt | | 1.44 uV/rtHz | | ≤ 1 uV/rtHz (stretch, missed) | extracted, A |
 | Offset gain dVREF/dVos | 5 corners | 8.436 V/V | 8.441 V/V | 8.451 V/V | | extracted, A |
 | Tap ratio k = v(ta)/v(na) | 5 corners | | 0.708 | | | extracted, A |
-| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, B |
+| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF, flattered by the MIM overlap | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, B |
 | Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.065 mV | | 0.19 mV | ≤ 2 mV | model and extracted, M |
 | Core area | `bgr_core`, 508.8 x 126.2 um | | 64 231 um² | | reported | layout, B |
 
@@ -198,6 +202,7 @@ window, the flicker noise sets what averaging can remove.
 | `rampdip.vref_ramp`, `settle_us`, `vref` | rampdip | A 10 ms ramp, with VREF read over 10.4 to 10.5 ms. Then a 30 us dip to 0.5 V, with settling measured from the dip's end as for startup. |
 | `loop.pm_deg`, `ugf_hz`, `gm_db`, `dc_gain_db` | loop | Double injection between out and pg (Tian), T = (Tv·Ti − 1)/(Tv + Ti + 2). The phase margin is 180 deg plus the phase of T at the highest crossing of unity, the smallest where there are several. A phase lead at the crossing is an error, not a margin. |
 | `loop.core_pole_hz` | loop | the −3 dB point of the core's transfer from pg to the tap difference |
+| `loop_mimfree.pm_deg` and the loop's other figures | loop_mimfree | The loop bench on a copy of the extracted netlist without any capacitor between the two terminals of a MIM. Magic counts the metal4-over-metal3 overlap inside each MIM as wiring (310 fF across Cc, 171 and 173 fF across the two Ct), which the top plate shields in silicon. It prints the capacitors and fF removed for each MIM and fails when there is nothing to remove. |
 | `drift.tc_ppm`, `vmin`, `vmax` | drift | `.dc temp -40 125 5`, then (max − min)/(mean × 165 C). The sweep must cover -40 to 125 C in steps of at most 5 C. |
 | `psrr.psrr_10k_db`, `psrr_dc_db` | psrr | AC from the supply to VREF at 10 kHz and at 1 Hz |
 | `noise.vn_1k_uv` | noise | `.noise` at 1 kHz, output density at VREF |
