@@ -1,11 +1,10 @@
 * bgr_startup start-up and bias wake-up
-* Both functions are static, with no capacitor or one-shot, so each re-arms whenever its
-* condition is lost, however slowly VDD rises. The start-up never pulls pg itself. It
-* unbalances the taps with a small current into na, so the amplifier, already awake,
-* drives pg through its own compensated output and the core cannot overshoot its
-* operating point by more than that current's share of na. The current is cut once Q1
-* conducts, never at a fraction of the core current, because below half the current
-* neither pnp conducts.
+* Every function is static, with no capacitor or one-shot, so each re-arms whenever its
+* condition is lost, however slowly VDD rises. First the amplifier's bias cell is woken
+* through kick and seen running on its PMOS side (bias). Then a pull-down of a few bias
+* units slews pg, while st joins the amplifier's first-stage outputs so the amplifier
+* neither fights it nor slams pg. The core is released once Q1 conducts, never at a
+* fraction of the current, because below half the current neither pnp conducts.
 .subckt bgr_startup vdd vss pg na kick bias st en
 
 * complement of en
@@ -53,30 +52,6 @@ xiv st c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xiu st pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xio st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pg pull-down, limited and stopped
-* N = 6 bias units, twice the amplifier's output pull-up, taken from kick, so it tracks
-* the bias cell
-* enabled only once the cell's PMOS side runs, never while the follower lifts kick
-xpl1 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpl2 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpl3 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpl4 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpl5 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpl6 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xph ph hn pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb pb bias ph vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* headroom stop: h rises once na is a threshold above pg, where M1 leaves saturation
-* and M3, draining into 0.6 V, would outrun it; this holds the core off until VDD can
-* carry its current, however slowly VDD rises
-* W/L = 8 trips near M1's own threshold in spite of the body on vdd; a body on na
-* costs 5 dB of rejection at fs, 125 C
-xhs h pg na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhk h wn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhn hn h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhp hn h vs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpe pe en pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xps pg st pe vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * amplifier bias wake-up on kick
 * bias: one PMOS unit of the amplifier's bias cell, so bias rises only once that cell's
 * PMOS side conducts; the sink is Iw/2, a quarter of the unit's least current
@@ -91,6 +66,29 @@ xko wake enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xkc kc pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xke kc en kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xki kf wake kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pg pull-down, limited
+* N = 6 bias units from kick: pg slews at about 50 mV/us and tracks the bias cell
+xpl1 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl2 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl3 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl4 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl5 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl6 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* switches: headroom, bias running, en, released
+xph ph hn pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb pb bias ph vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe pe en pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps pg st pe vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* headroom stop: h rises once na is a threshold above pg, where M1 leaves saturation
+* and M3, draining into 0.6 V, would outrun it; this holds the core off until VDD can
+* carry its current, however slowly VDD rises
+* W/L = 8: trips near M1's own threshold with its body on vdd
+xhs h pg na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhk h wn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhn hn h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhp hn h vs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads (estimates until drawn)
 cw_st st vss 5f

@@ -3,7 +3,7 @@
 A failed operating point can sit at the zero-current state, where VREF rejects the supply
 perfectly and has almost no noise. Both decks print vref_op and print their figures only when
 it is within 5 % of 0.6 V. Here the state is forced on a copy of the cells whose start-up
-cannot act: its pull-down xpd drives a dangling node instead of pg. A .nodeset starts the
+cannot act: its pull-down's top switch xps drives a dangling node instead of pg. A .nodeset starts the
 operating-point search with pg at VDD and na at 0; the copy then settles with the core at zero
 current, which the printed vref_op shows (VREF = I R2, so VREF / 0.6 V is the share of the
 bandgap's current). The unmodified cells, with and without that .nodeset, must print the
@@ -26,11 +26,11 @@ ZERO_CURRENT_VREF = 0.006     # V: 1 % of the bandgap's current through R2
 
 
 def cells_without_startup_pulldown(folder):
-    """A copy of cells/ in which xpd's drain is a dangling node, not pg."""
+    """A copy of cells/ in which xps's drain is a dangling node, not pg."""
     shutil.copytree(ROOT / "cells", folder)
     path = folder / "bgr_startup.spice"
-    text, count = re.subn(r"^(xpd\s+)pg(\s)", r"\1pd_open\2", path.read_text(), flags=re.M)
-    assert count == 1, f"{path}: expected one line 'xpd pg ...', found {count}"
+    text, count = re.subn(r"^(xps\s+)pg(\s)", r"\1pd_open\2", path.read_text(), flags=re.M)
+    assert count == 1, f"{path}: expected one line 'xps pg ...', found {count}"
     path.write_text(text)
     return folder
 
