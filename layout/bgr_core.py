@@ -541,7 +541,7 @@ def draw_mirror():
 
     # rails left of the column, vdd nearest so the ring stubs cross no other rail
     rails = {"vdd": column.left - 0.62}
-    for net in ("na", "nb", "vref"):
+    for net in ("vddc", "na", "nb", "vref"):
         rails[net] = min(rails.values()) - width - space
 
     def stub(net, x, y):
@@ -562,17 +562,18 @@ def draw_mirror():
             # tie the gate strip beside the ring to the ring
             gate = min(pins["gate"], key=lambda b: abs(b.center().y - ring.center().y))
             box(cell, M1, gate.left, ring.bottom, gate.right, gate.top)
-            stub("vdd", left_sd.right, y)
+            stub("vddc", left_sd.right, y)
 
-            # loop the right strip round the device end to the ring, 0.3 wide (m1.1 0.14)
-            xe = bb.right + 0.3
-            box(cell, M1, right_sd.left, y - pad / 2, xe, y + pad / 2)
-            box(cell, M1, xe - 0.3, ring.bottom, xe, y + pad / 2)
-            box(cell, M1, ring.right - 0.2, ring.bottom, xe, ring.top)
+            # bridge the right strip over the pg run to the vddc rail in met3
+            x = right_sd.center().x
+            via12(cell, x, y)
+            via23(cell, x, y)
+            box(cell, M3, rails["vddc"] - width / 2, y - width / 2, x + width / 2, y + width / 2)
+            via23(cell, rails["vddc"], y)
             continue
 
         net, half = row
-        stub("vdd" if half == 1 else net, left_sd.right, y)
+        stub("vddc" if half == 1 else net, left_sd.right, y)
 
         # gate onto the pg run, top strip (0.235 from the next ring's met1, m1.2 0.14)
         gate = max(pins["gate"], key=lambda b: b.center().y)
@@ -591,8 +592,8 @@ def draw_mirror():
 
     # ports at both ends of each run
     pins = {}
-    for net, x in [("vdd", rails["vdd"]), ("pg", middle), ("na", rails["na"]),
-                   ("nb", rails["nb"]), ("vref", rails["vref"])]:
+    for net, x in [("vdd", rails["vdd"]), ("vddc", rails["vddc"]), ("pg", middle),
+                   ("na", rails["na"]), ("nb", rails["nb"]), ("vref", rails["vref"])]:
         pins[net] = [(M2, db.DBox(x - width / 2, top - 1.0, x + width / 2, top)),
                      (M2, db.DBox(x - width / 2, bottom, x + width / 2, bottom + 1.0))]
     size = cell.dbbox()
@@ -600,59 +601,17 @@ def draw_mirror():
     return cell, pins
 
 
-# amplifier
-# Channel tracks from the bottom edge up, one a net. Each input lies between two vss tracks,
-# the later ones guards, so only vss descends across the inputs; vdd shields them from out.
-AMP_TRACKS = ["vss", "inp", "vss", "inn", "vss", "vdd", "out", "kick", "pb", "pc", "rs", "cs",
-              "d1", "o1", "xd", "xo", "nc", "vcn"]
-AMP_PINS = ["out", "kick", "vdd", "inp", "vss", "inn"]     # left to right on the bottom edge
-
-# device columns left to right, each (device, [(source, gate, drain), ...], ring net) from
-# the bottom up; a device is added as a row, a segment or a column here, and a net new to
-# the amplifier needs its track in AMP_TRACKS
-PAIR_A, PAIR_B = ("cs", "inn", "d1"), ("cs", "inp", "o1")
-LOAD_A, LOAD_B = ("vss", "d1", "d1"), ("vss", "d1", "o1")
-AMP_COLUMNS = [
-    # bias cell, xbn1 in the middle of its four
-    [("dev_n8l8", [("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "kick"),
-                   ("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "pc")], "vss")],
-
-    # pmos units, bias pair in the middle
-    [("dev_p2l10", [("vdd", "pb", "out"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
-                    ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "vcn"),
-                    ("vdd", "pb", "pb"), ("vdd", "pb", "kick"),
-                    ("vdd", "pb", "cs"), ("vdd", "pb", "cs"), ("vdd", "pb", "cs"),
-                    ("vdd", "pb", "cs"), ("vdd", "pb", "out"), ("vdd", "pb", "out")], "vdd")],
-
-    # input pair in common centroid, A B B A / B A A B
-    [("dev_p12l20", [PAIR_A, PAIR_B, PAIR_B, PAIR_A], "vdd")],
-    [("dev_p12l20", [PAIR_B, PAIR_A, PAIR_A, PAIR_B], "vdd")],
-
-    # load mirror interdigitated
-    [("dev_n12l20", [LOAD_A, LOAD_B, LOAD_A, LOAD_B], "vss")],
-    [("dev_n12l20", [LOAD_B, LOAD_A, LOAD_B, LOAD_A], "vss")],
-
-    # Ahuja buffer, its common-gate bias diode on top
-    [("dev_p16l4", [("xd", "pc", "d1"), ("xo", "pc", "o1")], "vdd")],
-    [("dev_p16l20", [("vdd", "pb", "xd"), ("vdd", "pb", "xo")], "vdd"),
-     ("dev_p1l20", [("vdd", "pc", "pc")], "vdd")],
-    [("dev_n1l1", [("xd", "vdd", "vdd"), ("xo", "vdd", "vdd")], "vss")],
-
-    # second stage, cascode bias diode on top
-    [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
-     ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")],
-    [("dev_n10l1", [("nc", "vcn", "out")], "vss")],
-]
-
-
+# channel blocks
+# The amplifier and the power-down switches stand their device columns on a channel of met3
+# tracks, one a net from the bottom edge up, and take their pins down from it in met2.
 def boundary(name):
     """The prBoundary of device NAME in its own coordinates."""
     marker = db.Region(device(name).begin_shapes_rec(ly.layer(235, 4)))
     return marker.bbox().to_dtype(ly.dbu)
 
 
-def draw_amp():
-    cell = ly.create_cell("bgr_amp")
+class Channel:
+    """A block's met3 tracks, its met2 pins and the device columns standing on them."""
     rail = 0.32          # met2 rails as wide as the via1 pad, m2.1 0.14
     rail_pitch = 0.6     # m2.2 spacing 0.14 beside a via2 pad
     strip_clear = 0.32   # rail centre to a strip, m1.2 spacing 0.14 beside the pad
@@ -660,31 +619,50 @@ def draw_amp():
     track_pitch = 0.9    # met3 tracks 0.4 wide, m3.2 spacing 0.3
     pin_width = 0.4
 
-    # set out the channel
-    rows = [(net, 1.5 + k * track_pitch) for k, net in enumerate(AMP_TRACKS)]
-    track = {}
-    for net, y in rows:
-        track.setdefault(net, y)
-    guards = [y for net, y in rows if track[net] != y]
-    reach = {}
-    base = rows[-1][1] + 3.0
+    def __init__(self, cell, order):
+        """Tracks in ORDER from the bottom edge up; a net listed again gets a guard track,
+        tied to its first by its pin."""
+        self.cell = cell
+        rows = [(net, 1.5 + k * self.track_pitch) for k, net in enumerate(order)]
+        self.track = {}
+        for net, y in rows:
+            self.track.setdefault(net, y)
+        self.guards = [y for net, y in rows if self.track[net] != y]
+        self.guarded = next((net for net, y in rows if self.track[net] != y), None)
+        self.reach = {}
+        self.base = rows[-1][1] + 3.0
 
-    def connect(net, x, y):
+    def connect(self, net, x, y):
         # met2 down from (x, y) to the net's track, via2 onto it
-        ty = track[net]
-        box(cell, M2, x - rail / 2, ty, x + rail / 2, y)
-        via23(cell, x, ty)
-        lo, hi = reach.get(net, (x, x))
-        reach[net] = (min(lo, x), max(hi, x))
+        ty = self.track[net]
+        box(self.cell, M2, x - self.rail / 2, ty, x + self.rail / 2, y)
+        via23(self.cell, x, ty)
+        lo, hi = self.reach.get(net, (x, x))
+        self.reach[net] = (min(lo, x), max(hi, x))
 
-    def column(left, segments):
+    def pins(self, nets):
+        """Drop NETS left to right from their tracks to the bottom edge in met2, the guards'
+        net past its guards; return the pins and the first free x."""
+        pins = {}
+        for k, net in enumerate(nets):
+            x = 1.0 + k * 1.0           # m2.2 spacing 0.14
+            stops = [self.track[net]] + (self.guards if net == self.guarded else [])
+            box(self.cell, M2, x - self.pin_width / 2, 0, x + self.pin_width / 2, max(stops))
+            for y in stops:
+                via23(self.cell, x, y)
+            self.reach[net] = (x, x)
+            pins[net] = [(M2, db.DBox(x - self.pin_width / 2, 0, x + self.pin_width / 2, 1.0))]
+        return pins, 1.0 + len(nets) + 1.0
+
+    def column(self, left, segments):
         """Stack MOS devices a prBoundary apart from left, bottom to top; segments are
-        (device, [(source, gate, drain), ...], ring net) of one channel length. Each net
+        (device, [(source, gate, drain), ...], ring net), source on the left strip. Each net
         gets one met2 rail down the column to its track. Return the column's right edge."""
+        cell, rail, rail_pitch = self.cell, self.rail, self.rail_pitch
         first = mos_pins(segments[0][0], db.DCplxTrans())
         inner = first["sd"][1].left
         outer = first["sd"][1].right
-        half_mid = inner - strip_clear
+        half_mid = inner - self.strip_clear
 
         # sort the nets onto rails
         kinds = {}
@@ -709,7 +687,19 @@ def draw_amp():
                 rail_x[net] = (k - (len(nets) - 1) / 2) * rail_pitch
         else:
             groups = [[n for n in nets if side(n) == s] for s in range(3)]
-            assert (len(groups[1]) - 1) * rail_pitch <= 2 * half_mid, segments
+
+            # Move what the middle has no room for to the side its strips are on, gates to
+            # the right: a short channel leaves room for one gate rail and no stub.
+            middle = groups[1]
+            if (len(middle) - 1) * rail_pitch > 2 * max(half_mid, 0.0) or half_mid < 0:
+                gates = [n for n in middle if kinds[n] <= {"G", "B"}]
+                groups[1] = gates[:1]
+                for net in middle:
+                    if net in groups[1]:
+                        continue
+                    assert not {"S", "D"} <= kinds[net], (net, segments)
+                    groups[0 if "S" in kinds[net] else 2].append(net)
+            assert (len(groups[1]) - 1) * rail_pitch <= 2 * max(half_mid, 0.0), segments
             for k, net in enumerate(groups[1]):
                 rail_x[net] = (k - (len(groups[1]) - 1) / 2) * rail_pitch
             for k, net in enumerate(groups[0]):
@@ -732,8 +722,16 @@ def draw_amp():
             box(cell, M1, min(x, strip.center().x), y - rail / 2, max(x, strip.center().x), y + rail / 2)
             tap(net, x, y)
 
+        def stretch(net, strip):
+            # tap a strip, stretched out in met1 to a rail beside it
+            x = rail_x[net]
+            if not strip.left + 0.16 <= x <= strip.right - 0.16:
+                box(cell, M1, min(x, strip.center().x), strip.bottom, max(x, strip.center().x),
+                    strip.top)
+            tap(net, x, strip.center().y)
+
         # place and wire each device
-        y = base
+        y = self.base
         for name, rows, ring in segments:
             pr = boundary(name)
             for source, gate, drain in rows:
@@ -753,33 +751,91 @@ def draw_amp():
                     stub(drain, right_sd, centre)
 
                 # tap the gate on its upper strip (0.235 from the next ring, m1.2 0.14)
-                gate_strip = max(pins["gate"], key=lambda b: b.center().y)
-                tap(gate, rail_x[gate], gate_strip.center().y)
-
-                # tap the ring, stretched out to an outside rail
-                ring_strip = pins["ring"][0]
-                x = rail_x[ring]
-                if not ring_strip.left + 0.16 <= x <= ring_strip.right - 0.16:
-                    box(cell, M1, min(x, ring_strip.center().x), ring_strip.bottom,
-                        max(x, ring_strip.center().x), ring_strip.top)
-                tap(ring, x, ring_strip.center().y)
+                stretch(gate, max(pins["gate"], key=lambda b: b.center().y))
+                stretch(ring, pins["ring"][0])
                 y += pr.height()
 
         for net, x in rail_x.items():
-            connect(net, x, top[net])
+            self.connect(net, x, top[net])
         return xc + reach_right
 
-    # drop the pins at the left, met2 from each track to the bottom edge, vss's past its guards
-    pins = {}
-    for k, net in enumerate(AMP_PINS):
-        x = 1.0 + k * 1.0           # m2.2 spacing 0.14
-        stops = [track[net]] + (guards if net == "vss" else [])
-        box(cell, M2, x - pin_width / 2, 0, x + pin_width / 2, max(stops))
-        for y in stops:
-            via23(cell, x, y)
-        reach[net] = (x, x)
-        pins[net] = [(M2, db.DBox(x - pin_width / 2, 0, x + pin_width / 2, 1.0))]
-    left = 8.0
+    def columns(self, left, columns):
+        """Stack each column of COLUMNS from left, a gap apart; return the right edge."""
+        for segments in columns:
+            left = self.column(left, segments) + self.column_gap
+        return left - self.column_gap
+
+    def draw(self):
+        # draw the tracks
+        for net, (lo, hi) in self.reach.items():
+            y = self.track[net]
+            box(self.cell, M3, lo - 0.2, y - 0.2, hi + 0.2, y + 0.2)
+
+
+# amplifier
+# Channel tracks from the bottom edge up, one a net. Each input lies between two vss tracks,
+# the later ones guards, so only vss descends across the inputs; vdd shields them from out.
+AMP_TRACKS = ["vss", "inp", "vss", "inn", "vss", "vdd", "out", "kick", "pb", "pc", "rs", "cs",
+              "d1", "o1", "xd", "xo", "nc", "vcn", "vddc", "bias", "en", "hold", "qd", "qo"]
+
+# Pins left to right on the bottom edge. The power-down ones lie left of out, where no
+# other track reaches, so out and the inputs keep their places beside each other.
+AMP_PINS = ["hold", "en", "bias", "vddc", "out", "kick", "vdd", "inp", "vss", "inn"]
+
+# device columns left to right, each (device, [(source, gate, drain), ...], ring net) from
+# the bottom up; a device is added as a row, a segment or a column here, and a net new to
+# the amplifier needs its track in AMP_TRACKS
+PAIR_A, PAIR_B = ("cs", "inn", "d1"), ("cs", "inp", "o1")
+LOAD_A, LOAD_B = ("vss", "d1", "d1"), ("vss", "d1", "o1")
+AMP_COLUMNS = [
+    # bias cell, xbn1 in the middle of its four; the clamps' sense sinks on top
+    [("dev_n8l8", [("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "kick"),
+                   ("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "pc")], "vss"),
+     ("dev_n0p5l8", [("vss", "kick", "qd"), ("vss", "kick", "qo")], "vss")],
+
+    # pmos units, bias pair in the middle, the start-up's bias copy on top
+    [("dev_p2l10", [("vddc", "pb", "out"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
+                    ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "vcn"),
+                    ("vddc", "pb", "pb"), ("vddc", "pb", "kick"),
+                    ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
+                    ("vddc", "pb", "cs"), ("vddc", "pb", "out"), ("vddc", "pb", "out"),
+                    ("vddc", "pb", "bias")], "vdd")],
+
+    # input pair in common centroid, A B B A / B A A B
+    [("dev_p12l20", [PAIR_A, PAIR_B, PAIR_B, PAIR_A], "vdd")],
+    [("dev_p12l20", [PAIR_B, PAIR_A, PAIR_A, PAIR_B], "vdd")],
+
+    # load mirror interdigitated
+    [("dev_n12l20", [LOAD_A, LOAD_B, LOAD_A, LOAD_B], "vss")],
+    [("dev_n12l20", [LOAD_B, LOAD_A, LOAD_B, LOAD_A], "vss")],
+
+    # Ahuja buffer, the clamps' sense devices on top
+    [("dev_p16l4", [("xd", "pc", "d1"), ("xo", "pc", "o1")], "vdd"),
+     ("dev_p1l4", [("xd", "pc", "qd"), ("xo", "pc", "qo")], "vdd")],
+    [("dev_p16l20", [("vddc", "pb", "xd"), ("vddc", "pb", "xo")], "vdd"),
+     ("dev_p1l20", [("vddc", "pc", "pc")], "vdd")],
+
+    # clamps, then the power-down pull-ups on pb and pc
+    [("dev_p1l1", [("vddc", "qd", "xd"), ("vddc", "qo", "xo")], "vdd"),
+     ("dev_p0p42l0p5", [("vddc", "en", "pb"), ("vddc", "en", "pc")], "vdd")],
+
+    # first-stage outputs joined while the start-up holds
+    [("dev_n0p42l1", [("d1", "hold", "o1")], "vss")],
+
+    # second stage, cascode bias diode on top
+    [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
+     ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")],
+    [("dev_n10l1", [("nc", "vcn", "out")], "vss")],
+]
+
+
+def draw_amp():
+    cell = ly.create_cell("bgr_amp")
+    channel = Channel(cell, AMP_TRACKS)
+    base, connect = channel.base, channel.connect
+
+    # drop the pins at the left, vss's past its guards
+    pins, left = channel.pins(AMP_PINS)
 
     # chain the bias resistor, 9 units from rs to vss
     unit = device("dev_res44").dbbox()
@@ -803,11 +859,10 @@ def draw_amp():
     connect("rs", unit_x[0], pad_y["top"])
     via12(cell, unit_x[8], pad_y["bottom"])
     connect("vss", unit_x[8], pad_y["bottom"])
-    left = unit_x[8] + unit.right + column_gap
+    left = unit_x[8] + unit.right + channel.column_gap
 
     # stack the device columns
-    for segments in AMP_COLUMNS:
-        left = column(left, segments) + column_gap
+    left = channel.columns(left, AMP_COLUMNS) + channel.column_gap
 
     # place Cc, bottom plate on out through a met3 tab
     mim = device("dev_mim60").dbbox()
@@ -830,10 +885,9 @@ def draw_amp():
     connect("xo", island_x, island_y)
 
     # draw the tracks, the guards from the vss pin as far as either input runs
-    for net, (lo, hi) in reach.items():
-        box(cell, M3, lo - 0.2, track[net] - 0.2, hi + 0.2, track[net] + 0.2)
-    far = max(reach["inp"][1], reach["inn"][1])
-    for y in guards:
+    channel.draw()
+    far = max(channel.reach["inp"][1], channel.reach["inn"][1])
+    for y in channel.guards:
         box(cell, M3, pins["vss"][0][1].center().x - 0.2, y - 0.2, far + 0.2, y + 0.2)
 
     size = cell.dbbox()
@@ -841,19 +895,50 @@ def draw_amp():
     return cell, pins
 
 
+# power-down switches
+POWER_TRACKS = ["vss", "vdd", "vddc", "en", "enb", "pg", "vref", "kick"]
+POWER_PINS = ["vss", "vdd", "vddc", "en", "pg", "vref", "kick"]
+
+# The header's drain and the pg switch's source both face the vddc rail on the right, so
+# the pg switch is drawn with pg on its left strip.
+POWER_COLUMNS = [
+    # header, inverter's PMOS, pg switch
+    [("dev_p20l0p5", [("vdd", "enb", "vddc")], "vdd"),
+     ("dev_p0p42l0p5", [("vdd", "en", "enb")], "vdd"),
+     ("dev_p1l0p5", [("pg", "en", "vddc")], "vdd")],
+
+    # inverter's NMOS, vref and kick switches, keeper on top
+    [("dev_n0p42l0p5", [("vss", "en", "enb")], "vss"),
+     ("dev_n1l0p5", [("vss", "enb", "vref"), ("vss", "enb", "kick")], "vss"),
+     ("dev_n0p42l8", [("vss", "enb", "en")], "vss")],
+]
+
+
+def draw_power():
+    cell = ly.create_cell("bgr_power")
+    channel = Channel(cell, POWER_TRACKS)
+    pins, left = channel.pins(POWER_PINS)
+    channel.columns(left, POWER_COLUMNS)
+    channel.draw()
+    size = cell.dbbox()
+    print(f"bgr_power: {size.width():.2f} x {size.height():.2f} um")
+    return cell, pins
+
+
 # the core's ports and channel tracks from the blocks down: each tap runs between the other
 # tap and its own side's node, and out between the supplies, clear of both taps
-CORE_PORTS = ("vdd", "vss", "out", "pg", "vref", "na", "kick")
-CORE_TRACKS = ("ne", "nb", "tb", "ta", "na", "vref", "pg", "kick", "vdd", "out", "vss")
+CORE_PORTS = ("vdd", "vss", "out", "pg", "vref", "na", "kick", "bias", "hold", "en")
+CORE_TRACKS = ("ne", "nb", "tb", "ta", "na", "vref", "pg", "kick", "bias", "hold", "en", "vddc",
+               "vdd", "out", "vss")
 
 
 def draw_core():
     top = ly.create_cell("bgr_core")
-    blocks = [(*draw(), nets) for draw, nets in CORE_BLOCKS]
+    blocks = [(*draw(), nets, below) for draw, nets, below in CORE_BLOCKS]
 
     # stack the channel tracks, supplies at the bottom
     ports, order = CORE_PORTS, CORE_TRACKS
-    wide = {"vdd": 1.0, "vss": 1.0}    # others 0.5, m2.1 0.14
+    wide = {"vdd": 1.0, "vss": 1.0, "vddc": 1.0}    # others 0.5, m2.1 0.14
     space = 0.5                        # m2.2 0.14
     gap = 3.0                          # nwell.2a 1.27, clear of the tap rings
     tracks = {}
@@ -864,44 +949,56 @@ def draw_core():
         y += width + space
     base = y + 0.5
 
-    # place the blocks in a row on the channel
+    # place the blocks in a row on the channel, a stacked one on its block's left part
     drops = {net: [] for net in order}
+    placed = {}
     x = 0.0
-    for cell, pins, nets in blocks:
+    for cell, pins, nets, below in blocks:
         bb = cell.dbbox()
-        t = db.DCplxTrans(1, 0, False, x - bb.left, base - bb.bottom)
+        if below:
+            under = placed[below]
+            at = (under.left + STACK_INSET, under.top + gap)
+        else:
+            at = (x, base)
+            x += bb.width() + gap
+        t = db.DCplxTrans(1, 0, False, at[0] - bb.left, at[1] - bb.bottom)
         top.insert(db.DCellInstArray(cell.cell_index(), t))
-        print(f"bgr_core layout: {cell.name} at x {x:.2f} y {base:.2f}, "
+        placed[cell.name] = bb.transformed(t)
+        print(f"bgr_core layout: {cell.name} at x {at[0]:.2f} y {at[1]:.2f}, "
               f"{bb.width():.2f} x {bb.height():.2f} um")
 
         # take the narrow pins on the bottom edge
         for port, shapes in pins.items():
             net = nets.get(port, port)
-            found = [(layer, pin.transformed(t)) for layer, pin in shapes
+            found = [(layer, pin.transformed(t), M4 if below else M3) for layer, pin in shapes
                      if pin.bottom - bb.bottom < 0.005 and pin.width() <= 2.0]
             if not found:
                 sys.exit(f"bgr_core layout: {cell.name} has no {port} pin on its bottom edge")
             if net not in drops:
                 sys.exit(f"bgr_core layout: no channel track for {net} of {cell.name}")
             drops[net] += found
-        x += bb.width() + gap
 
-    # drop met3 from each pin to its track
+    # drop met3 from each pin to its track, met4 over the block below
     # A met2 pin gets its via2 in its lowest micron, so the drop reaches no further into the block.
     for net, found in drops.items():
         y1, y2 = tracks[net]
-        for layer, pin in found:
+        for layer, pin, metal in found:
             xc, half = pin.center().x, pin.width() / 2
             reach = pin.bottom + min(pin.height(), 1.0)
+            ends = (pin.bottom + reach) / 2, (y1 + y2) / 2
             if layer == M2:
-                via23(top, xc, (pin.bottom + reach) / 2)
-            box(top, M3, xc - half, (y1 + y2) / 2, xc + half, reach)
-            via23(top, xc, (y1 + y2) / 2)
+                via23(top, xc, ends[0])
+            box(top, metal, xc - half, ends[1], xc + half, reach)
+            via23(top, xc, ends[1])
+            if metal == M4:
+                for y in ends:
+                    via34(top, xc, y)
+                    square(top, M3, xc, y, 0.5)     # m3.6 area 0.24
 
     # run the tracks, ports from the left edge with their labels
     for net in order:
         y1, y2 = tracks[net]
-        xs = [pin.center().x for _, pin in drops[net]]
+        xs = [pin.center().x for _, pin, _ in drops[net]]
         if net in ports:
             box(top, M2, 0.0, y1, max(xs + [10.0]) + 0.25, y2)
             label(top, M2, net, 0.0, y1, 2.0, y2)
@@ -913,13 +1010,15 @@ def draw_core():
     return top, {}
 
 
-# the core's blocks left to right, each with its ports' nets in bgr_core; a block added here
-# drops its bottom-edge pins to CORE_TRACKS
-CORE_BLOCKS = [(draw_pnp, {}), (draw_res, {}), (draw_mirror, {}),
-               (draw_amp, {"inp": "tb", "inn": "ta"})]
+# The core's blocks, each with its ports' nets in bgr_core and the block it stands on; a
+# block added here drops its bottom-edge pins to CORE_TRACKS. The power switches stand on
+# the pnp array, far lower than the resistors, with their pins left of its ne and na drops.
+STACK_INSET = 1.5
+CORE_BLOCKS = [(draw_pnp, {}, None), (draw_res, {}, None), (draw_mirror, {}, None),
+               (draw_amp, {"inp": "tb", "inn": "ta"}, None), (draw_power, {}, "bgr_pnp")]
 
-BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "amp": draw_amp,
-          "core": draw_core}
+BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "power": draw_power,
+          "amp": draw_amp, "core": draw_core}
 
 if __name__ == "__main__":
     # make one block alone (its ports labelled) or the whole core

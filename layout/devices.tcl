@@ -42,10 +42,21 @@ mk dev_p12l20 sky130_fd_pr__pfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
 mk dev_n12l20 sky130_fd_pr__nfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
 mk dev_p16l20 sky130_fd_pr__pfet_01v8_lvt {w 16 l 20 nf 1 viagb 100}
 mk dev_p16l4 sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1 viagb 100}
-mk dev_n1l1 sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1 viagb 100}
+mk dev_p1l4 sky130_fd_pr__pfet_01v8_lvt {w 1 l 4 nf 1 viagb 100}
+mk dev_n0p5l8 sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 8 nf 1 viagb 100}
+mk dev_p1l1 sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 1 viagb 100}
+mk dev_p0p42l0p5 sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 viagb 100}
+mk dev_n0p42l1 sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 viagb 100}
 mk dev_n3l20 sky130_fd_pr__nfet_01v8_lvt {w 3 l 20 nf 1 viagb 100}
 mk dev_n10l1 sky130_fd_pr__nfet_01v8_lvt {w 10 l 1 nf 1 viagb 100}
 mk dev_n0p5l20 sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 20 nf 1 viagb 100}
 mk dev_mim60 sky130_fd_pr__cap_mim_m3_1 {w 60 l 60}
+
+# power-down switches
+mk dev_p20l0p5 sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 1 viagb 100}
+mk dev_p1l0p5 sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 viagb 100}
+mk dev_n0p42l0p5 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 viagb 100}
+mk dev_n1l0p5 sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100}
+mk dev_n0p42l8 sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 viagb 100}
 
 quit -noprompt
