@@ -778,8 +778,8 @@ class Channel:
 AMP_TRACKS = ["vss", "inp", "vss", "inn", "vss", "vdd", "out", "kick", "pb", "pc", "rs", "cs",
               "d1", "o1", "xd", "xo", "nc", "vcn", "vddc", "bias", "en", "hold", "qd", "qo"]
 
-# Pins left to right on the bottom edge. The power-down ones lie left of out, where no
-# other track reaches, so out and the inputs keep their places beside each other.
+# Pins left to right on the bottom edge. The start-up and power-down ones lie left of out,
+# where no other track reaches, so out and the inputs keep their places beside each other.
 AMP_PINS = ["hold", "en", "bias", "vddc", "out", "kick", "vdd", "inp", "vss", "inn"]
 
 # device columns left to right, each (device, [(source, gate, drain), ...], ring net) from
