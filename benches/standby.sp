@@ -15,9 +15,9 @@ save i(vsup) i(vsupf) v(vref) v(vreff) v(enf)
 tran 1u 1.2m 0 1u
 let idd = -i(vsup)*1e9
 let idd_open = -i(vsupf)*1e9
-let vref_mv = v(vref)*1e3
-let vref_open_mv = v(vreff)*1e3
-let en_open_mv = v(enf)*1e3
+let vref_mv = abs(v(vref))*1e3
+let vref_open_mv = abs(v(vreff))*1e3
+let en_open_mv = abs(v(enf))*1e3
 meas tran idd_na avg idd from=1.1m to=1.2m
 meas tran vref_off_mv max vref_mv from=1.1m to=1.2m
 meas tran idd_open_na avg idd_open from=1.1m to=1.2m
