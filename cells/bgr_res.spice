@@ -83,7 +83,7 @@ xrd3 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
 xrd4 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44
 
 * tap capacitors across R1A and R1B top sections
-* 44 x 44 um (4 pF): core's lowest pole 0.4 to 0.8 MHz, 5.8 times the crossover or more; top plate on the tap
+* 44 x 44 um (4 pF): core's lowest pole 0.29 to 0.39 MHz extracted, 3.4 times the crossover or more; top plate on the tap
 xcta ta na sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xctb tb nb sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 .ends bgr_res

@@ -10,7 +10,10 @@ of commit 45b444e); the figures of the final circuit are those of the README. No
 from the model bench (`signoff sim signoff/visbgr.toml model` at the five corners, extracted
 core) on commits 1066cf1 and 69c7f71. Notes 13 and 14 come from the redrawn resistor array and
 channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only drc,lvs` and
-`make layout`'s extraction on the working copy before commit 950c450.
+`make layout`'s extraction on the working copy before commit 950c450. Notes 15 to 23 come
+from the start-up and power-down work: hand ngspice runs and `signoff sim ... --schematic`
+at the corners named, on the working copies before commits 3fe965e and 016298d. Note 24
+comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad802d.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
@@ -196,3 +199,88 @@ channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only
   just under the pair's gates. Moved 3, 6 or 9 tracks up from beside vdd, it read 0.39 to
   0.40 and 0.20 to 0.22 fF, so the amplifier's channel was not the cause.
 - **Fix:** out runs between vdd and vss in the core's channel: 0.210 fF to ta, 0.216 fF to tb.
+
+## 15. Start-up current into the taps slammed the amplifier
+- **Failed:** the first start-up for the power-down work pushed its current into the taps
+  to steer the amplifier. At the release the amplifier's output was slammed and VREF
+  overshot.
+- **Cause:** the Ahuja buffer carries about 1 uA, so the compensated output slews slowly,
+  and the kick that woke the bias cell overdrove it: pc fell to 0.2 V and o1 went high.
+- **Fix:** the start-up pulls pg down through a few bias units from kick, and st joins the
+  first stage's outputs (xho) while it acts, so the amplifier neither fights the pull-down
+  nor slams pg.
+
+## 16. A pg stop derived from the bias cell parked the core
+- **Failed:** a stop that held pg at a VSG set by the amplifier's bias cell left the core at
+  0.57 of its nominal current at tt.
+- **Cause:** the bias cell's current is PTAT while the core's branch current is nearly flat,
+  and the two spread by 1.7 times over the corners, so no fixed stop suits every corner.
+- **Fix:** no stop on the current. The release waits for the replica comparator (Q1
+  conducting), and only the headroom stop (note 18) holds pg, which depends on VDD alone.
+
+## 17. o1 held at vss made a relaxation oscillation at the release
+- **Failed:** with o1 pulled to vss while the start-up acted, the core oscillated between
+  the start-up and the release.
+- **Cause:** at the release the second stage started from cut-off and the output swung
+  past the operating point before the loop caught it.
+- **Fix:** st joins o1 to d1 instead (xho), so the second stage sits at its operating point
+  when released, and the replica waits for a fifth of M1's current.
+
+## 18. A 1 ms ramp overshot to 0.76 V at -40 C
+- **Failed:** slow ramps at the cold corners peaked at 0.76 V.
+- **Cause:** near VDD = 1.3 V, M1 leaves saturation while M3, draining into 0.6 V, does not,
+  so VREF runs ahead of na and the comparator releases into too much current.
+- **Fix:** the headroom stop xhs opens the pull-down while na is within a threshold of pg,
+  however slowly VDD rises.
+
+## 19. The first power-down drew 8 to 24 uA
+- **Failed:** with en low, the supply current was 8 to 24 uA.
+- **Cause:** Iw was cut at the bottom of its string, so wn floated high and every NMOS copy
+  of it turned on.
+- **Fix:** the header xsh cuts the string at the top (vs), so wn falls to vss.
+
+## 20. Standby 54 nA at fs, 125 C
+- **Failed:** with en low, fs_hot read 54 nA against the 10 nA off level.
+- **Cause:** leakage of the lvt PMOS in the mirror, the amplifier and the start-up, whose
+  gates were pulled to their sources but whose sources stayed on VDD.
+- **Fix:** regular-Vt headers: xhd feeds the mirror and the amplifier (vddc), xsh the
+  start-up (vs). fs_hot now reads 2.4 nA (schematic).
+
+## 21. The switched rail and the power-down pulls
+- **Failed:** PMOS bodies on vddc forward-biased their junctions when vddc fell and stalled
+  the simulator. With pg pulled to vdd in power-down, fs_hot read 28 nA.
+- **Cause:** a body on a switched rail is a diode to vdd. pg at vdd puts the full supply
+  across the lvt NMOS of the second stage, and the load xp2 conducts backwards from pg into
+  vddc.
+- **Fix:** every n-well stays on vdd. pg, pb and pc are pulled to vddc, which floats with the
+  header off, so nothing holds a full supply across an lvt device.
+
+## 22. The headroom stop's body cost 5 dB of rejection
+- **Failed:** with xhs's body on na, fs_hot read 42.8 dB at 10 kHz, against 47.4 dB with
+  the body on vdd.
+- **Cause:** a body on na moves the device's threshold with the core's own node, which
+  couples VDD into pg.
+- **Fix:** body on vdd, W/L raised to 4/0.5 to keep the trip point.
+
+## 23. Overshoot after a dip and on waking
+- **Failed:** the rampdip bench read 1.47 V after the 30 us dip to 0.5 V at tt, and waking
+  10 us after power-down peaked at 0.65 to 0.71 V at the five corners.
+- **Cause:** two. After the dip Iw restarts slowly through its long string, so st rose only
+  to 0.5 to 0.7 V and did not join o1 to d1; o1, left high by the dip, drove the second stage
+  to pull pg down freely. On waking the bias cell was already awake, so the pull-down ran at
+  its full 50 mV/us, and the comparator at -40 C takes 2 to 3 us to decide.
+- **Tried:** a regular-Vt pull-up on st from c2 (0.42/8) cut the dip to 0.64 to 0.69 V but
+  delayed the release, 0.76 V at ss_cold on the 10 us ramp; a weaker st pull-down delayed it
+  more, 0.81 V on waking at ss_cold; pg pulled to vdd in power-down read 0.75 V on waking at ss_cold and 28 nA standby at
+  fs_hot (note 21); a 0.42/20 pull-up on st read 0.79 to 0.86 V at the cold corners.
+- **Fix:** three pull-down units instead of six, and the st pull-up from c2 at 0.42/4. On the
+  schematic every 10 us, 1 us and 1 ms ramp, the dip and the wake peak at 0.628 V at most,
+  and waking 10 us after power-down at 0.647 V (fs_hot). Start-up at ss_cold, 1.62 V takes
+  69.7 us, over the 50 us aim.
+
+## 24. The power-down block's drops failed DRC
+- **Failed:** with bgr_power drawn on the pnp array and its pins brought down to the core's
+  channel in met4, DRC failed met3.6 (met3 area at least 0.24 um²): 14 errors in KLayout's
+  deck and 42 in Magic's.
+- **Cause:** each via2 and via3 stack had only its 0.4 um met3 pad, 0.16 um².
+- **Fix:** a 0.5 um met3 square at every stack. DRC is clean.
