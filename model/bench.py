@@ -27,6 +27,7 @@ ESTIMATE_SAMPLES = 5000
 ESTIMATE_SEED = 20261225
 NOISE_BAND = (0.1, 10e3)            # Hz
 VREF_TARGET = 0.6                   # V
+GRADIENT = 1e-3                     # relative, across the resistor array
 NOISE_FILES = (".dat", "_noise.dat")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LENGTHS = [core.UNIT_LENGTH, core.R0_PIECE_LENGTH, core.R2_PIECE_LENGTH]
@@ -246,6 +247,13 @@ def main():
     print(f"model: largest |model - transistors| at {temps[index]:g} C: "
           f"model {model[index]:.5f} V, transistors {transistors[index]:.5f} V")
     print(f"err_mv = {error * 1e3:.4f}")
+
+    # resistor array: a 0.1 % sheet gradient across it, at the drawn centroids
+    shifts = np.array([core.gradient_shift(fits[corner_vdd], t, GRADIENT) for t in temps])
+    worst = np.unravel_index(np.argmax(np.abs(shifts)), shifts.shape)
+    print(f"model: a {GRADIENT * 100:g} % gradient across the array in {'xy'[worst[1]]} moves VREF by "
+          f"{shifts[worst] * 1e3:+.4f} mV at {temps[worst[0]]:g} C")
+    print(f"gradient_shift_mv = {np.max(np.abs(shifts)) * 1e3:.4f}")
 
     # estimates: yield at the yield rows' supply and temperatures
     rng = np.random.default_rng(ESTIMATE_SEED)

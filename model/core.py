@@ -28,6 +28,10 @@ R2_PIECE_LENGTH = 26.6      # um
 PNP_RATIO = 8               # Q2 units to Q1
 TAP_RATIO = R1_BOTTOM_UNITS / (R1_TOP_UNITS + R1_BOTTOM_UNITS)
 
+# drawn centroids (x, y) from the resistor array's centre, um, as make layout prints them
+ARRAY_SIZE = (139.94, 113.42)   # um
+CENTROIDS = {"r1": (0.0, 0.0), "r0": (0.0, 5.65), "r2": (0.0, -1.61)}
+
 IQ_LOW, IQ_HIGH = 1e-10, 1e-4   # A, bracket of Q1's current
 BISECTIONS = 80
 VREF_ITERATIONS = 6
@@ -180,3 +184,21 @@ def solve(fits, temp, draw=None):
 def vref_curve(fits, temps):
     """Nominal VREF (V) at each temperature."""
     return np.array([solve(fits, t)["vref"] for t in temps], dtype=float)
+
+
+def gradient_draw(across, axis, centroids=None):
+    """The relative resistor errors of a linear sheet gradient: `across` (relative) over
+    the array's width (axis 0) or height (axis 1). For a linear gradient a string's error
+    is the gradient at its centroid."""
+    centroids = centroids or CENTROIDS
+    slope = across / ARRAY_SIZE[axis]
+    r1, r0, r2 = (slope * centroids[name][axis] for name in ("r1", "r0", "r2"))
+    return Mismatch(r1a_top=r1, r1a_bottom=r1, r1b_top=r1, r1b_bottom=r1,
+                    r0_units=r0, r0_piece=r0, r2_units=r2, r2_piece=r2)
+
+
+def gradient_shift(fits, temp, across, centroids=None):
+    """VREF's shift (V) under the gradient along each axis, as (x, y)."""
+    nominal = solve(fits, temp)["vref"]
+    return tuple(float(solve(fits, temp, gradient_draw(across, axis, centroids))["vref"] - nominal)
+                 for axis in (0, 1))

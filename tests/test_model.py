@@ -307,3 +307,45 @@ def test_unit_errors_counted():
     assert moved / base == pytest.approx(1 + 0.1 * R_UNIT / r2, rel=1e-6)
     with pytest.raises(ValueError, match="unit errors"):
         core.solve(ideal_fits(), 27.0, core.Mismatch(r2_units=np.zeros(3)))
+
+
+# resistor array gradient
+def test_gradient_on_r2_alone_scales_vref():
+    # R2 alone 10 um above the centre: VREF grows by exactly R2's own error
+    print("gradient on R2 alone")
+    centroids = {"r1": (0.0, 0.0), "r0": (0.0, 0.0), "r2": (0.0, 10.0)}
+    across = 1e-2
+    shift_x, shift_y = core.gradient_shift(ideal_fits(), 27.0, across, centroids)
+    vref = core.solve(ideal_fits(), 27.0)["vref"]
+    assert shift_x == pytest.approx(0.0, abs=1e-12)
+    assert shift_y == pytest.approx(vref * across * 10.0 / core.ARRAY_SIZE[1], rel=1e-6)
+
+
+def test_gradient_on_r0_lowers_vref():
+    # R0 up by e: the PTAT current and its share of VREF fall, (R2/R0) VT ln 8 times e to first order
+    print("gradient on R0 alone")
+    centroids = {"r1": (0.0, 0.0), "r0": (20.0, 0.0), "r2": (0.0, 0.0)}
+    across = 1e-3
+    shift_x, shift_y = core.gradient_shift(ideal_fits(), 27.0, across, centroids)
+    r1, r0, r2 = ideal_values()
+    error = across * 20.0 / core.ARRAY_SIZE[0]
+    ptat = r2 / r0 * core.thermal_voltage(27.0) * np.log(core.PNP_RATIO)
+    assert shift_y == pytest.approx(0.0, abs=1e-12)
+    assert shift_x < 0
+    assert shift_x == pytest.approx(-ptat * error, rel=0.2)
+
+
+def test_gradient_signs_swap_with_side():
+    print("gradient mirrored")
+    up = {"r1": (0.0, 0.0), "r0": (0.0, 5.0), "r2": (0.0, -2.0)}
+    down = {"r1": (0.0, 0.0), "r0": (0.0, -5.0), "r2": (0.0, 2.0)}
+    _, shift_up = core.gradient_shift(ideal_fits(), 27.0, 1e-3, up)
+    _, shift_down = core.gradient_shift(ideal_fits(), 27.0, 1e-3, down)
+    assert shift_up < 0 < shift_down
+    assert shift_up == pytest.approx(-shift_down, rel=0.01)
+
+
+def test_drawn_centroids_leave_vref_within_a_tenth_of_a_millivolt():
+    print("drawn centroids, 0.1 % gradient")
+    shifts = [core.gradient_shift(ideal_fits(), t, 1e-3) for t in (-40.0, 27.0, 125.0)]
+    assert max(abs(s) for pair in shifts for s in pair) < 0.1e-3
