@@ -119,12 +119,66 @@ status is that of the last signoff run named in the README.
    * - S1
      - The start-up dropped kick once Q1 conducted while the bias cell was still dead; a slow ramp left VREF near VDD.
      - High
-     - The bias wake-up is sensed on kick itself, statically, apart from Q1.
+     - The bias wake-up is sensed statically, apart from Q1 (since S3, on the bias cell's PMOS side).
      - rampdip bench; project rows slow_ramp_vref, dip_recovery and dip_vref.
      - Closed
    * - S2
-     - During start-up VREF follows VDD to 1.27 to 1.38 V for 20 to 40 us before it settles, and to 1.41 V after a dip of VDD: the start-up runs the mirror fully on until Q1 conducts.
+     - During start-up VREF follows VDD: with a 10 us ramp the start-up pulls pg to 0.03 V until Q1 conducts, so VREF peaks at 1.26 to 1.76 V; a 1 ms ramp overshoots to 0.66 to 1.02 V at the cold corners and tt, and a dip gives 1.41 V.
      - Medium
-     - None in this release: no row bounds it and every start-up row is met. The datasheet tells the ADC to tolerate VDD on its reference input and to wait until VREF has settled.
-     - startup and rampdip benches; the datasheet's start-up curve and peak figure.
-     - Open: stated in the datasheet
+     - The start-up pulls pg down through three bias units from kick (about 25 mV/us), behind a headroom stop, and joins the first stage's outputs while it acts; it releases into an amplifier that is awake (S3, S4).
+     - Project rows at every corner: startup_peak (10 us ramp, 1.62 and 1.98 V), ramp_peak (10 ms), dip_peak, fast_ramp_peak and ms_ramp_peak (1 us and 1 ms ramps, ramps bench, both supplies), wake_peak, each ≤ 0.66 V; the supply current's peak on each (≤ 100 uA). Extracted core, commit 016298d: 0.6095 V at most on the ramps, 0.6352 V after the dip (fs_hot).
+     - Closed
+   * - S3
+     - The bias wake-up let go before the bias cell ran: at ss_cold, 1.62 V the release came at 14.8 us while the cell's PMOS side carried nothing until 30 us.
+     - High
+     - A PMOS copy of the bias unit (xbc, output bias) against a sink of Iw/2 tells the start-up that the PMOS side conducts; the pull-down is enabled only then (xpb).
+     - The startup bench prints bias_on_us, release_us and bias_lead_us; project row bias_before_release (the bias runs at least 1 us before the release) at every corner and both supplies. Extracted core, commit 016298d: 18.1 to 36.3 us.
+     - Closed
+   * - S4
+     - The Ahuja buffer's clamps (nfet followers from VDD) let xo fall to 0.45 V at start-up, where the common-gate device is off, so the loop ran uncompensated for 29 us.
+     - High
+     - Clamps tied to pc: a sense device 1/16 of the common-gate one (xsd, xso) turns on a PMOS from vddc (xkd, xko) once its node falls to where the common-gate device would carry a quarter of its current.
+     - The startup bench prints cg_drop_mv, the largest drop of each common-gate device's VSG under its settled value from the release on; project row cg_from_release (≤ 150 mV; unclamped it drops about 1 V). Extracted core, commit 016298d: 16.4 to 48.1 mV, which by the weak-inversion slope (an estimate) keeps at least a third of the settled current.
+     - Closed
+   * - R18
+     - The amplifier's inputs were routed unalike: ta ran beside out for 94 um (8.4 fF), tb beside vss (0.43 fF); the risers were 92 and 48 um long; R1A and R1B were linked on different layers.
+     - Medium
+     - out runs between the supplies in the core's channel and each input between vss guards in the amplifier's; both tap risers climb 51.60 um between the same neighbours; R1A and R1B are wired alike.
+     - make layout prints the risers and the coupling from out to each tap (tests/test_coupling.py): 0.195 fF to ta, 0.200 fF to tb on commit 43f4241; psrr and drift rows at every corner.
+     - Closed
+   * - R19
+     - Only the four end dummies' rings of the resistor array were strapped; the middle of R1 was 44 um from a strapped tap.
+     - Medium
+     - Every res_high_po ring, the bias resistor's included, is strapped to vss in met1.
+     - DRC and LVS of signoff/bgr_core.toml; the straps show in the layout picture.
+     - Closed
+   * - R20
+     - R0 and R2 sat at opposite ends of the resistor array (centroids 73 um apart), so a 0.1 % gradient moved VREF by about 0.4 mV.
+     - Medium
+     - R0 and R2 are split into side groups mirrored about the centre column; every centroid is at the array's centre in x, R0 5.65 um and R2 -1.61 um off it in y.
+     - make layout prints each centroid; the model bench prints gradient_shift_mv, VREF's shift under a 0.1 % gradient across the array in x or y at those centroids (tests/test_model.py), with project row gradient_shift (≤ 0.1 mV): 0.0272 mV at tt, extracted core, signoff sim of commit c55474c. The tap sections' own centroids are not printed, so the check takes each R1 section at its chain's centroid.
+     - Closed
+   * - R21
+     - Comments stated figures the project measures otherwise (the input pair's sigma(Vos) 0.5 mV against 0.91 to 0.93 mV measured for the amplifier).
+     - Low
+     - Every figure in the cells' comments was compared with the runs of commit 016298d and five were corrected: the pair's share of the offset, the crossover, the core pole, the keeper's and the header's currents.
+     - Read by grep over cells/ for figures with units; not a test.
+     - Closed
+   * - R22
+     - Power-down fought the start-up: with its weak current cut, the start-up's outputs stayed charged and sank 38 to 452 uA from pg against the power-down pull-ups.
+     - High
+     - The start-up's outputs are gated by en, not only its bias: st, bias and wake are held at vss by the complement of en, and en-gated devices sit in series with the pull-down (xpe) and the kick follower (xke); headers cut the start-up (xsh) and the mirror and amplifier (xhd).
+     - standby bench: standby_current (≤ 1 nA at tt), standby_current_corners (≤ 10 nA), standby_vref; modes bench: every en pulse, en in the ramp, en through a dip and slow en edges end fully on or fully off with the supply current under 100 uA (modes_end_on, modes_end_off, modes_supply_peak); tests/test_modes.py.
+     - Closed
+   * - R23
+     - A pg stop fed from the start-up's own weak current parked the core in its dead zone at 1.62 V, -40 C.
+     - High
+     - No stop or limit on pg comes from the weak current: the pull-down is three units of the amplifier's bias cell (kick), enabled once the cell's PMOS side runs.
+     - yield_settle at 1.62 V, -40 and 125 C (every mismatch sample's start-up); the crossing sweep's start-up at both supplies (doc/crossings.md, commit 3511062: 34.6 to 71.3 us).
+     - Closed
+   * - R27
+     - A stop fed from the bias cell spread 1.4 times over the corners and parked the core; a limited pull-down enabled near VDD = 1.15 V let a 1 ms ramp to 1.98 V reach 0.66 to 0.67 V.
+     - High
+     - The limited pull-down (no stop), behind the headroom stop xhs, which cuts it while pg sits a threshold below na, where M1 has left saturation, so VDD must first carry the core's current; three units, slow enough for the comparator.
+     - ramps bench, 1 ms ramp to 1.62 and 1.98 V at every corner, project row ms_ramp_peak: 0.6006 V at most, extracted core, commit 016298d.
+     - Closed
