@@ -32,21 +32,22 @@ xwm pw wn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.
 xwp pw pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * core start, na against replica r
-* replica: W/L = 1/17, 1/5 of M1 (three strings of 4/20 + 4/20), gate on pg, so the
-* release waits until Q1 carries a fifth of the branch: 0.8 of nominal at -40 C, where
-* the amplifier has signal enough to take over
-xmr r pg vs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica: W/L = 1/40, 1/12 of M1 (three strings of 4/20 + 4/20), gate on pg, so the
+* release waits until Q1 carries a twelfth of the branch; at the operating point na sits
+* 23 to 63 mV above r, far beyond the comparator's offset
+xmr r pg vs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * fixed offset current into r (about Iw/2.4): r stays above na when no current flows at all
 xro r pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * replica pnp: the same W3p40 cell as Q1, so r - na measures the current ratio only
 xqr vss vss r sky130_fd_pr__pnp_05v5_W3p40L3p40
 * comparator: lvt PMOS pair (na and r sit at 0 to 0.85 V), tail Iw, NMOS mirror with
 * its diode on the na side; c2 is high when na > r (released), low when na < r
+* pair 4/4 and mirror 2/8 for offset
 xct cs pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1 c1 na cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2 c2 r cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc4 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1 c1 na cs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2 c2 r cs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * inverter: st is pulled to vdd while c2 is low (core dead), and to vss once released
 xiv st c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiu st pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -12,7 +12,8 @@ core) on commits 1066cf1 and 69c7f71. Notes 13 and 14 come from the redrawn resi
 channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only drc,lvs` and
 `make layout`'s extraction on the working copy before commit 950c450. Notes 15 to 23 come
 from the start-up and power-down work: hand ngspice runs and `signoff sim ... --schematic`
-at the corners named, on the working copies before commits 3fe965e and 016298d. Note 24
+at the corners named, on the working copies before commits 3fe965e and 016298d, and note 25
+from `signoff sim signoff/visbgr.toml yield --samples 100` on the extracted core. Note 24
 comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad802d.
 
 ## 1. The first cut oscillated at power-up
@@ -284,3 +285,19 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   deck and 42 in Magic's.
 - **Cause:** each via2 and via3 stack had only its 0.4 um met3 pad, 0.16 um².
 - **Fix:** a 0.5 um met3 square at every stack. DRC is clean.
+
+## 25. Mismatch samples chattered at -40 C
+- **Failed:** with three pull-down units (note 23), the yield bench at ss_cold, -40 C,
+  1.62 V left 8 of 100 samples unsettled at 300 us, VREF up to 1.04 V, so 93 of 100 sat
+  within 5 % against the locked 95.
+- **Cause:** at the operating point na sat only 11 mV above r at -40 C, because the replica
+  took a fifth of M1's current and Q1 carries little more there. The comparator's own
+  mismatch is a few mV, so in those samples c2 stayed near its threshold and st toggled
+  every 10 us, and the pull-down kept pulling pg down against the amplifier.
+- **Tried:** the replica at a twelfth of M1 alone, and at an eighth with a larger
+  comparator, each gave 100 of 100 within 5 % at ss_cold (start-up at most 80.2 and
+  80.7 us).
+- **Fix:** both, the replica at a twelfth (W/L = 1/40) and the comparator's pair at 4/4
+  with its mirror at 2/8. na now sits 23 to 63 mV above r over the corners, and every
+  sample settles (at most 80.05 us at ss_cold, 66.5 us at tt). The replica's smaller
+  current also brings the start-up's own draw to 0.51 uA at tt.
