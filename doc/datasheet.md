@@ -23,8 +23,8 @@ voltage-mode bandgap, and R2 sets it at 0.6 V.
 ```
  VDD ──┬──────────┬──────────┬──────────────────────────────┬─────────────┐
        M1         M2         M3    (bgr_mirror: pfet_01v8_lvt, │        bgr_startup
- pg ───┴──────────┴──────────┴───┐  strong inversion, L = 40)  │  pulls pg low while na < r
-       │ na       │ nb       │    │                            │  (r: replica pnp at I/29);
+ pg ───┴──────────┴──────────┴───┐  strong inversion, L = 40)  │  pulls pg down, 3 bias units,
+       │ na       │ nb       │    │                            │  while na < r (replica, I/12);
    ┌───┤      ┌───┤          R2   │                            │  lifts kick while the amp's
    │  R1A_t ╪Ct  │  R1B_t ╪Ct│    └── out ◄── bgr_amp ◄───────┘  bias cell carries no current
    Q1  ├─ ta  R0   ├─ tb    VSS              tb ─► (+)  pair on the taps, NMOS mirror load,
@@ -37,6 +37,28 @@ The amplifier does not sense na and nb themselves. Each R1 is split 7 : 17 units
 amplifier's inputs sit on the taps ta and tb at k = 17/24 of VEB. A 4 pF MIM capacitor (Ct)
 across each top section keeps the divider flat past the loop's crossover.
 
+### Start-up
+
+The core has a second stable state with no current, and the amplifier's own bias cell has
+one too. `bgr_startup` breaks both, statically, so it re-arms however slowly VDD rises and
+after any dip. A weak current of about 65 nA first lifts `kick`, which wakes the amplifier's
+bias cell. Once a copy of that cell's PMOS unit conducts (`bias` high), the start-up pulls
+pg down through three units of the same bias, about 25 mV/us. While it pulls, `st` joins the
+amplifier's two first-stage outputs (`hold`), so the second stage sits at its operating
+point and neither fights the pull-down nor slams pg. A comparator releases the core once
+na rises above a replica pnp fed with a twelfth of M1's current, that is once Q1 carries
+its share, and a headroom stop holds the pull-down off while VDD is too low for M1 to stay
+in saturation. VREF therefore rises to its final value with no overshoot past 0.61 V on
+any supply ramp from 1 us to 10 ms, after a dip, or on waking.
+
+### Power-down
+
+With `en` low, a regular-Vt header cuts the supply of the mirror and the amplifier
+(their rail `vddc`), pg, pb and pc are pulled to that rail, kick and VREF are pulled to vss,
+and the start-up's own supply, its outputs and its pull-down are cut as well, so nothing
+is left to fight the pull-ups. A keeper holds an undriven `en` low, so the reference is off
+until `en` is driven high.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -44,11 +66,13 @@ across each top section keeps the divider flat past the loop's crossover.
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground, also the pnp collectors and the resistors' substrate |
 | `vref` | output | 0.6 V. Load it with the ADC's reference input (5 pF) and no DC current. |
+| `en` | input | 1.8 V logic, high = on. Low, or left undriven, the reference is off. |
 
-`visbgr` contains two blocks. `bgr_core` (ports `vdd vss out pg vref na kick`) is the drawn
-core: `bgr_mirror`, `bgr_amp`, `bgr_res` and `bgr_pnp`. Its `out` and `pg` are joined in
-`visbgr`. They are separate pins only so that the loop can be broken for its stability
-bench. `bgr_startup` (`vdd vss pg na kick`) stays a schematic with estimated wire loads.
+`visbgr` contains two blocks. `bgr_core` (ports `vdd vss out pg vref na kick bias hold en`)
+is the drawn core: `bgr_mirror`, `bgr_amp`, `bgr_res`, `bgr_pnp` and the power-down switches
+`bgr_power`. Its `out` and `pg` are joined in `visbgr`. They are separate pins only so that
+the loop can be broken for its stability bench. `bgr_startup` (`vdd vss pg na kick bias st
+en`) stays a schematic with estimated wire loads; its `st` drives the core's `hold`.
 
 ## Changes from the published circuit
 
@@ -64,7 +88,7 @@ following was changed to carry it to this kit and supply.
 | The amplifier has its own beta-multiplier bias cell (0.25 uA a unit), woken through `kick`. | A bias mirrored from pg follows the amplifier's own output: the second-stage load becomes a diode and the stage gain falls to about 3. |
 | The mirror uses pfet_01v8_lvt in strong inversion, each device two W = 4, L = 20 in series. | In strong inversion a string's current matches to a sigma of 0.1 to 0.2 %. M3 drains into 0.6 V while M1 and M2 sit at VEB, and the long L keeps that difference in drain voltage from adding a slope. |
 | R0 and R2 each end in a partial unit (13.5 um and 26.6 um). | With whole 44 um units the nearest PTAT-to-CTAT ratios lie 190 to 250 ppm/C apart. The partial pieces set the slope and the level in steps under 0.5 %. |
-| The start-up releases on na against a replica pnp fed from a mirror copy, statically. | Below half the nominal current neither pnp conducts and the taps carry no error signal, so a start-up that released at a fixed fraction of the current would park samples there. The condition na > r holds only with Q1 conducting, and a static circuit re-arms on any slow ramp or dip. |
+| The start-up releases on na against a replica pnp fed from a mirror copy, statically, and pulls pg down through a few units of the amplifier's bias, not fully on. | Below half the nominal current neither pnp conducts and the taps carry no error signal, so a start-up that released at a fixed fraction of the current would park samples there. The condition na > r holds only with Q1 conducting, and a static circuit re-arms on any slow ramp or dip. A pull-down that turned the mirror fully on took VREF to VDD during every start-up. |
 
 The compensation follows Ahuja, "An improved frequency compensation technique for CMOS
 operational amplifiers" (IEEE Journal of Solid-State Circuits, 1983).

@@ -301,3 +301,17 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   with its mirror at 2/8. na now sits 23 to 63 mV above r over the corners, and every
   sample settles (at most 80.05 us at ss_cold, 66.5 us at tt). The replica's smaller
   current also brings the start-up's own draw to 0.51 uA at tt.
+
+## 26. The dip's peak at fs, 125 C sits at the row's limit
+- **Failed:** not a miss, a thin margin: with note 25's replica, the rampdip bench on the
+  extracted core reads 0.6597 V after the dip at fs_hot against the 0.66 V row (0.635 V
+  with the replica at a fifth).
+- **Cause:** after the dip Iw restarts slowly through its long string (note 23), so the
+  bias flag's sink is still near zero when VDD returns and the flag reports a running bias
+  cell while that cell carries a third of its current. At 125 C Q1 conducts early, so the
+  core is released at about 45 % of its current 4 us after VDD returns, and the amplifier,
+  still on a weak bias, pulls pg 33 mV past its operating point.
+- **Tried:** the replica at an eighth read 0.661 V; a bias-flag sink of 2 Iw read 0.658 V;
+  a pull-up holding pg at vs until the flag rises read 0.659 V. None was kept.
+- **Left open:** the row is met. A bias flag that does not lean on Iw would remove the
+  cause; it is not built.
