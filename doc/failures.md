@@ -12,8 +12,8 @@ core) on commits 1066cf1 and 69c7f71. Notes 13 and 14 come from the redrawn resi
 channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only drc,lvs` and
 `make layout`'s extraction on the working copy before commit 950c450. Notes 15 to 23 come
 from the start-up and power-down work: hand ngspice runs and `signoff sim ... --schematic`
-at the corners named, on the working copies before commits 3fe965e and 016298d, and note 25
-from `signoff sim signoff/visbgr.toml yield --samples 100` on the extracted core. Note 24
+at the corners named, on the working copies before commits 3fe965e and 016298d, and notes 25 and 26
+from `signoff sim signoff/visbgr.toml yield --samples 100` and `rampdip` on the extracted core. Note 24
 comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad802d.
 
 ## 1. The first cut oscillated at power-up
@@ -308,9 +308,9 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   with the replica at a fifth).
 - **Cause:** after the dip Iw restarts slowly through its long string (note 23), so the
   bias flag's sink is still near zero when VDD returns and the flag reports a running bias
-  cell while that cell carries a third of its current. At 125 C Q1 conducts early, so the
-  core is released at about 45 % of its current 4 us after VDD returns, and the amplifier,
-  still on a weak bias, pulls pg 33 mV past its operating point.
+  cell while that cell still carries well under its nominal current. At 125 C Q1 conducts
+  early, so the core is released at about 45 % of its current 4 us after VDD returns, and
+  the amplifier, still on a weak bias, pulls pg 33 mV past its operating point.
 - **Tried:** the replica at an eighth read 0.661 V; a bias-flag sink of 2 Iw read 0.658 V;
   a pull-up holding pg at vs until the flag rises read 0.659 V. None was kept.
 - **Left open:** the row is met. A bias flag that does not lean on Iw would remove the
