@@ -45,7 +45,7 @@ xt7 cs pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 
 xt8 cs pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 960 um2 a side
-* about a third of the amplifier's sigma(Vos), 0.91 to 0.93 mV measured; bulk on vdd: the body effect lifts cs, so the pair keeps its VSD at 125 C
+* about a third of the amplifier's sigma(Vos), 0.85 to 0.88 mV measured; bulk on vdd: the body effect lifts cs, so the pair keeps its VSD at 125 C
 xpa1 d1 inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpa2 d1 inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpa3 d1 inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -159,7 +159,7 @@ status is that of the last signoff run named in the README.
      - make layout prints each centroid; the model bench prints gradient_shift_mv, VREF's shift under a 0.1 % gradient across the array in x or y at those centroids (tests/test_model.py), with project row gradient_shift (≤ 0.1 mV): 0.0272 mV at tt, extracted core, signoff sim of commit c55474c. The tap sections' own centroids are not printed, so the check takes each R1 section at its chain's centroid.
      - Closed
    * - R21
-     - Comments stated figures the project measures otherwise (the input pair's sigma(Vos) 0.5 mV against 0.91 to 0.93 mV measured for the amplifier).
+     - Comments stated figures the project measures otherwise (the input pair's sigma(Vos) 0.5 mV against 0.91 to 0.93 mV measured for the amplifier; 0.85 to 0.88 mV since the power-down work, model bench of commit 6786475).
      - Low
      - Every figure in the cells' comments was compared with the runs of commit 016298d and five were corrected: the pair's share of the offset, the crossover, the core pole, the keeper's and the header's currents.
      - Read by grep over cells/ for figures with units; not a test.

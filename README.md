@@ -5,83 +5,108 @@ automotive monitoring chip, on SKY130: VDD 1.62 to 1.98 V, -40 to 125 C, 5 pF of
 reference input on VREF. Its headline is yield at low supply without trim. Its error
 amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on taps at
 17/24 of VEB, and Ahuja compensation: Cc returns through a common-gate current buffer, so
-there is no right-half-plane zero and no nulling resistor to drift over corners.
+there is no right-half-plane zero and no nulling resistor to drift over corners. It powers
+up without overshoot, from any supply ramp and after a dip, and has a power-down input
+`en` that leaves it drawing under 3 nA at every corner.
 
-The whole circuit is built as transistors, and the core (`bgr_core`) is drawn by a
-klayout.db script, DRC and LVS clean, and extracted. Every locked row is met at the five
-corners on the extracted core with the start-up as a schematic, and a Python model of VREF
-built from block fits agrees with the transistors within 0.19 mV. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), is the user guide: how the circuit works, its block
-diagram and ports, what changed from the published circuit, the electrical
-characteristics, how each figure is measured, the model and its estimates, and the curves.
-What is open is listed in `signoff/pending`, with reasons.
+The whole circuit is built as transistors, and the core (`bgr_core`), its power-down
+switches included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
+locked row and every project row is met at the five corners on the extracted core with the
+start-up as a schematic, and a Python model of VREF built from block fits agrees with the
+transistors within 0.23 mV. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
+user guide: how the circuit works, its block diagram and ports, what changed from the
+published circuit, the electrical characteristics, how each figure is measured, the model
+and its estimates, and the curves. What is open is listed in `signoff/pending`, with
+reasons.
+
 ## Ports
 
 | Block | Ports |
 |---|---|
-| `visbgr` | `vdd vss vref` |
-| `bgr_core` | `vdd vss out pg vref na kick` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
-| `bgr_mirror` | `vdd pg na nb vref` |
-| `bgr_amp` | `vdd vss inp inn out kick` (inp = tb, inn = ta) |
+| `visbgr` | `vdd vss vref en` (`en` high = on; undriven, a keeper holds it low and the reference is off) |
+| `bgr_core` | `vdd vss out pg vref na kick bias hold en` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
+| `bgr_mirror` | `vdd vddc pg na nb vref` (vddc is the switched rail; the n-wells stay on vdd) |
+| `bgr_amp` | `vdd vddc vss inp inn out kick bias en hold` (inp = tb, inn = ta) |
 | `bgr_res` | `vss na ta nb tb ne vref` |
 | `bgr_pnp` | `vss na ne` |
-| `bgr_startup` | `vdd vss pg na kick` |
+| `bgr_power` | `vdd vss en pg vref kick vddc` |
+| `bgr_startup` | `vdd vss pg na kick bias st en` (st drives the core's hold) |
 
 ## Results
 
-Each cell gives the worst value over the conditions and its corner. The columns come from
-three runs:
+Each cell gives the worst value over the conditions and its corner. The figures come from
+one run, E: `make signoff` (`make layout`, then `signoff run` of `signoff/bgr_core.toml` and
+`signoff/visbgr.toml`) on a clean clone of commit 6786475. The core is simulated from its
+layout, extracted by Magic with wiring capacitance, and the start-up (`bgr_startup`) from
+its schematic. Signoff's own tables label these figures "schematic", because it names a
+netlist schematic whenever any listed cell still is one. The model column is the model
+bench in the same run, from block fits at each corner; its yield and noise are estimates.
+The cells have changed only in comments since.
 
-- Schematic: `signoff sim signoff/visbgr.toml ... --schematic` on commit 45b444e at the
-  five locked corners, with no wire loads inside the drawn blocks. The cells have changed
-  only in comments since.
-- Extracted core: `signoff run signoff/visbgr.toml` on commit 69c7f71 (and
-  `signoff/bgr_core.toml` for the core alone). The core is simulated from its layout,
-  extracted by Magic with wiring capacitance, and the start-up (`bgr_startup`) from its
-  schematic. Signoff's own tables label these figures "schematic", because it names a
-  netlist schematic whenever any listed cell still is one.
-- Model: the model bench in the same run of 69c7f71, from block fits at each corner.
-  Yield, noise and offset gain in this column are the model's estimates.
+| Parameter | Conditions | Extracted core | Model | Limit |
+|---|---|---|---|---|
+| Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot (model: 5000) | 1.00 in every group | 0.999 to 1.000 | ≥ 0.95 |
+| Phase margin | 5 corners, 5 pF on VREF | 72.4 deg (ff_cold), flattered by the MIM overlap; without it: 70.5 deg (ff_cold) | | ≥ 55 deg |
+| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | met (loop bench on the extracted core) | | ≥ 55 deg |
+| Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 72.0 us (ss_cold) | | ≤ 100 us |
+| Drift, box method | -40 to 125 C, 5 corners | 28.8 ppm/C (ff_cold) | | ≤ 60 ppm/C |
+| Supply rejection at 10 kHz | 5 corners | 49.0 dB (ss_cold) | | ≥ 40 dB (plan: 46) |
+| Supply current | tt, 1.8 V, 27 C | 13.75 uA | | ≤ 25 uA |
+| VREF | tt, 1.8 V, 27 C | 0.6002 V | | 0.594 to 0.606 V |
+| VREF | 5 corners, no mismatch | 0.5970 V (ff_cold) | | 0.588 to 0.612 V |
+| Model agreement, largest VREF error from -40 to 125 C | 5 corners | | 0.22 mV (fs_hot) | ≤ 2 mV |
+| Start-up of every yield sample | the 800 yield samples | 80.1 us (ss_cold, -40 C) | | ≤ 100 us (project) |
+| DC loop gain | 5 corners | 81.9 dB (fs_hot) | | ≥ 60 dB (project) |
+| VREF over the drift sweep | 5 corners | 0.5970 to 0.6011 V | | 0.57 to 0.63 V (project) |
+| VREF after a 10 ms supply ramp | 5 corners | 0.5970 V (ff_cold) | | 0.588 to 0.612 V (project) |
+| Recovery from a 30 us dip of VDD to 0.5 V | 5 corners, to within 1 % | 28.1 us (fs_hot) | | ≤ 100 us (project) |
+| VREF shift under a 0.1 % gradient across the resistor array | 5 corners, at the drawn centroids | | 0.027 mV | ≤ 0.1 mV (project) |
+| Offset gain dVREF/dVos | 5 corners | 8.44 to 8.45 V/V | 8.40 to 8.45 V/V | printed |
+| Tap ratio k = v(ta)/v(na) | 5 corners | 0.708 | 17/24 = 0.708 | |
+| Yield within 3 % | as the 5 % yield | 0.96 to 0.98 | 0.958 to 0.981 | ≥ 0.95 (stretch) |
+| VREF sigma, mismatch | as the 5 % yield | 7.3 to 7.9 mV | 7.6 to 8.5 mV | |
+| Output noise at 1 kHz | tt | 1.44 uV/rtHz | 1.44 uV/rtHz | ≤ 1 (stretch, missed) |
+| Core area | `bgr_core.area_um2` | 68 686 um² (525.4 x 130.7 um) | | reported |
 
-| Parameter | Conditions | Schematic | Extracted core | Model | Limit |
-|---|---|---|---|---|---|
-| Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot (model: 5000) | 1.00 in every group | 1.00 in every group | 0.999 to 1.000 | ≥ 0.95 |
-| Phase margin | 5 corners, 5 pF on VREF | 73.4 deg (ff_cold) | 72.2 deg (ff_cold), flattered by the MIM overlap; without it: 70.3 deg (ff_cold) | | ≥ 55 deg |
-| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | | 72.2 deg (ff_cold), flattered by the MIM overlap; without it: 70.3 deg (ff_cold, visbgr's `loop_mimfree` on the same core) | | ≥ 55 deg |
-| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF (`loop_mimfree`, run of 40b7eb3 below) | | 70.3 deg (ff_cold) | | ≥ 55 deg (project) |
-| Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 64.4 us (ss_cold) | 68.5 us (ss_cold) | | ≤ 100 us |
-| Drift, box method | -40 to 125 C, 5 corners | 28.9 ppm/C (ff_cold) | 28.9 ppm/C (ff_cold) | | ≤ 60 ppm/C |
-| Supply rejection at 10 kHz | 5 corners | 47.9 dB (fs_hot) | 51.4 dB (fs_hot) | | ≥ 40 dB (plan: 46) |
-| Supply current | tt, 1.8 V, 27 C | 13.6 uA | 13.6 uA | | ≤ 25 uA |
-| VREF | tt, 1.8 V, 27 C | 0.6003 V | 0.6003 V | | 0.594 to 0.606 V |
-| VREF | 5 corners, no mismatch | 0.5971 V (ff_cold) | 0.5971 V (ff_cold) | | 0.588 to 0.612 V |
-| Model agreement, largest VREF error from -40 to 125 C | 5 corners | | | 0.19 mV (fs_hot) | ≤ 2 mV |
-| Start-up of every yield sample | the 800 yield samples | 68.6 us (ss_cold, -40 C) | 72.9 us (ss_cold, -40 C) | | ≤ 100 us (project) |
-| DC loop gain | 5 corners | 81.2 dB (fs_hot) | 81.2 dB (fs_hot) | | ≥ 60 dB (project) |
-| VREF over the drift sweep | 5 corners | 0.5971 to 0.6011 V | 0.5971 to 0.6011 V | | 0.57 to 0.63 V (project) |
-| VREF after a 10 ms supply ramp | 5 corners | 0.5971 V (ff_cold) | 0.5971 V (ff_cold) | | 0.588 to 0.612 V (project) |
-| Recovery from a 30 us dip of VDD to 0.5 V | 5 corners, to within 1 % | 43.0 us (ff_cold) | 28.4 us (ss_cold) | | ≤ 100 us (project) |
-| Offset gain dVREF/dVos | 5 corners | 8.44 to 8.45 V/V | 8.44 to 8.45 V/V | 8.40 to 8.45 V/V | printed |
-| Tap ratio k = v(ta)/v(na) | 5 corners | 0.708 | 0.708 | 17/24 = 0.708 | |
-| Yield within 3 % | as the 5 % yield | 0.96 to 0.99 | 0.94 to 0.96 | 0.950 to 0.974 | ≥ 0.95 (stretch) |
-| VREF sigma, mismatch | as the 5 % yield | 7.8 to 8.8 mV | 8.1 to 9.2 mV | 8.1 to 8.9 mV | |
-| Output noise at 1 kHz | tt | 1.44 uV/rtHz | 1.44 uV/rtHz | 1.44 uV/rtHz | ≤ 1 (stretch) |
-| Output noise, 0.1 Hz to 10 kHz | 5 corners | | | 143 to 167 uV rms | |
-| Core area | `bgr_core.area_um2` | | 64 231 um² (508.8 x 126.2 um) | | reported |
+## Start-up and power-down
 
-The datasheet gives each group's sigma and yield beside the model's estimate, the noise by
-source, and the curves. The planted faults are caught as follows (run of 69c7f71): R0's
-partial piece drawn 1.5 um short (`r0_piece_short`) fails model_agreement at 5.37 to
-5.47 mV, and the start-up's pull-down disconnected fails drift_vmin
-(`startup_disconnected_dc`) but not startup_time (`startup_disconnected`, a listed miss in
-`signoff/pending`). In `signoff/bgr_core.toml`, Cc returned past the buffer
-(`cc_past_buffer`) fails LVS.
+The rows below are the project's own, each at every corner of run E. The peaks are the
+highest VREF and supply current of each transient.
+
+| Parameter | Conditions | Worst | Limit |
+|---|---|---|---|
+| Peak VREF, 10 us ramp | 1.62 and 1.98 V | 0.6048 V (fs_hot, 1.98 V) | ≤ 0.66 V |
+| Peak VREF, 1 us and 1 ms ramps | 1.62 and 1.98 V (ramps bench) | 0.6051 V (1 us, fs_hot, 1.98 V) | ≤ 0.66 V |
+| Peak VREF, 10 ms ramp | | 0.6041 V (tt) | ≤ 0.66 V |
+| Peak VREF after a 30 us dip to 0.5 V | | 0.6597 V (fs_hot) | ≤ 0.66 V |
+| Peak supply current, every ramp and the dip | | 17.9 uA (1 us ramp, fs_hot, 1.98 V) | ≤ 100 uA |
+| Bias cell running before the release | 10 us ramp, 1.62 and 1.98 V | 17.2 us ahead (ff_cold, 1.98 V) | ≥ 1 us |
+| Largest drop of a common-gate device's VSG after the release | 10 us ramp, 1.62 and 1.98 V | 55.9 mV (fs_hot, 1.98 V) | ≤ 150 mV |
+| Start-up, 10 us ramp to 1.62 V (aim) | | 72.0 us (ss_cold); 41.7 to 55.6 us at the other corners | ≤ 50 us (stretch, missed) |
+| Standby current, en low for 1.1 ms | tt | 0.23 nA | ≤ 1 nA |
+| Standby current | 5 corners | 2.85 nA (ff_hot) | ≤ 10 nA |
+| VREF with en low | 5 corners | 0.0003 mV | ≤ 10 mV |
+| en left undriven: en, supply current, VREF | 5 corners | 0.001 mV, 2.84 nA, 0.0003 mV | ≤ 100 mV, ≤ 10 nA, ≤ 10 mV |
+| Wake, en rising with VDD steady, to within 1 % | | 63.1 us (ss_cold); 30.6 to 40.0 us elsewhere | ≤ 100 us (aim 50, missed at ss_cold) |
+| Peak VREF and supply current on waking | | 0.6065 V, 21.1 uA (ff_hot) | ≤ 0.66 V, ≤ 100 uA |
+| Mode changes: en low 1 us and 10 us, en in the ramp, en through a dip, en ramped up and down over 1 ms | each ends fully on or fully off | all six as expected | |
+| Peak supply current of the mode changes | | 37.1 uA (ff_hot) | ≤ 100 uA |
+
+The dip's peak at fs_hot sits 0.3 mV inside its row: doc/failures.md, note 26, gives the
+cause and what was tried. The planted faults are caught as follows (run E): the start-up's
+pull-down disconnected (`startup_disconnected`) leaves the core at zero current, so the
+startup bench finds no release and fails startup_time, and the DC sweep fails drift_vmin
+(`startup_disconnected_dc`); R0's partial piece drawn 1.5 um short (`r0_piece_short`) fails
+model_agreement; the keeper's gate on en (`keeper_on_en`) leaves an undriven en a few
+hundred millivolts up and fails en_open_level. In `signoff/bgr_core.toml`, Cc returned past
+the buffer (`cc_past_buffer`) fails LVS.
 
 `make crossings` runs dc, loop, psrr and startup at every process crossed with both
 resistor and capacitor corners, both temperature ends and both supplies, on the extracted
-core. Every row holds in all 40 cases of each bench; the one miss of the plan's 46 dB rejection
-target (45.5 dB at sf, low R and C, -40 C, 1.62 V) is listed in `doc/crossings.md` and in
-`signoff/pending`.
+core. On commit 3511062 (the start-up's pull-down at three units, its replica still at a
+fifth) every row held in all 40 cases of each bench; the plan's 46 dB rejection target is
+missed at sf, low R and C, -40 C, 1.62 V (42.3 dB), which `doc/crossings.md` and
+`signoff/pending` list.
 
 ### Phase margin without the MIM overlap
 
