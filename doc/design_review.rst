@@ -126,19 +126,19 @@ status is that of the last signoff run named in the README.
      - During start-up VREF follows VDD: with a 10 us ramp the start-up pulls pg to 0.03 V until Q1 conducts, so VREF peaks at 1.26 to 1.76 V; a 1 ms ramp overshoots to 0.66 to 1.02 V at the cold corners and tt, and a dip gives 1.41 V.
      - Medium
      - The start-up pulls pg down through three bias units from kick (about 25 mV/us), behind a headroom stop, and joins the first stage's outputs while it acts; it releases into an amplifier that is awake (S3, S4).
-     - Project rows at every corner: startup_peak (10 us ramp, 1.62 and 1.98 V), ramp_peak (10 ms), dip_peak, fast_ramp_peak and ms_ramp_peak (1 us and 1 ms ramps, ramps bench, both supplies), wake_peak, each ≤ 0.66 V; the supply current's peak on each (≤ 100 uA). Extracted core, commit 016298d: 0.6095 V at most on the ramps, 0.6352 V after the dip (fs_hot).
+     - Project rows at every corner: startup_peak (10 us ramp, 1.62 and 1.98 V), ramp_peak (10 ms), dip_peak, fast_ramp_peak and ms_ramp_peak (1 us and 1 ms ramps, ramps bench, both supplies), wake_peak, each ≤ 0.66 V; the supply current's peak on each (≤ 100 uA). Run E of the README (make signoff on a clean clone of commit 6786475, extracted core): 0.6051 V at most on the ramps and on waking 0.6065 V; 0.6597 V after the dip (fs_hot), 0.3 mV inside the row (doc/failures.md, note 26).
      - Closed
    * - S3
      - The bias wake-up let go before the bias cell ran: at ss_cold, 1.62 V the release came at 14.8 us while the cell's PMOS side carried nothing until 30 us.
      - High
      - A PMOS copy of the bias unit (xbc, output bias) against a sink of Iw/2 tells the start-up that the PMOS side conducts; the pull-down is enabled only then (xpb).
-     - The startup bench prints bias_on_us, release_us and bias_lead_us; project row bias_before_release (the bias runs at least 1 us before the release) at every corner and both supplies. Extracted core, commit 016298d: 18.1 to 36.3 us.
+     - The startup bench prints bias_on_us, release_us and bias_lead_us; project row bias_before_release (the bias runs at least 1 us before the release) at every corner and both supplies. Run E: 17.2 to 35.1 us.
      - Closed
    * - S4
      - The Ahuja buffer's clamps (nfet followers from VDD) let xo fall to 0.45 V at start-up, where the common-gate device is off, so the loop ran uncompensated for 29 us.
      - High
      - Clamps tied to pc: a sense device 1/16 of the common-gate one (xsd, xso) turns on a PMOS from vddc (xkd, xko) once its node falls to where the common-gate device would carry a quarter of its current.
-     - The startup bench prints cg_drop_mv, the largest drop of each common-gate device's VSG under its settled value from the release on; project row cg_from_release (≤ 150 mV; unclamped it drops about 1 V). Extracted core, commit 016298d: 16.4 to 48.1 mV, which by the weak-inversion slope (an estimate) keeps at least a third of the settled current.
+     - The startup bench prints cg_drop_mv, the largest drop of each common-gate device's VSG under its settled value from the release on; project row cg_from_release (≤ 150 mV; unclamped it drops about 1 V). Run E: 20.4 to 55.9 mV, which by the weak-inversion slope (an estimate) keeps about a third of the settled current or more.
      - Closed
    * - R18
      - The amplifier's inputs were routed unalike: ta ran beside out for 94 um (8.4 fF), tb beside vss (0.43 fF); the risers were 92 and 48 um long; R1A and R1B were linked on different layers.
@@ -159,7 +159,7 @@ status is that of the last signoff run named in the README.
      - make layout prints each centroid; the model bench prints gradient_shift_mv, VREF's shift under a 0.1 % gradient across the array in x or y at those centroids (tests/test_model.py), with project row gradient_shift (≤ 0.1 mV): 0.0272 mV at tt, extracted core, signoff sim of commit c55474c. The tap sections' own centroids are not printed, so the check takes each R1 section at its chain's centroid.
      - Closed
    * - R21
-     - Comments stated figures the project measures otherwise (the input pair's sigma(Vos) 0.5 mV against 0.91 to 0.93 mV measured for the amplifier; 0.85 to 0.88 mV since the power-down work, model bench of commit 6786475).
+     - Comments stated figures the project measures otherwise (the input pair's sigma(Vos) 0.5 mV against 0.91 to 0.93 mV measured for the amplifier; 0.85 to 0.88 mV since the power-down work, model bench of run E).
      - Low
      - Every figure in the cells' comments was compared with the runs of commit 016298d and five were corrected: the pair's share of the offset, the crossover, the core pole, the keeper's and the header's currents.
      - Read by grep over cells/ for figures with units; not a test.
@@ -174,11 +174,11 @@ status is that of the last signoff run named in the README.
      - A pg stop fed from the start-up's own weak current parked the core in its dead zone at 1.62 V, -40 C.
      - High
      - No stop or limit on pg comes from the weak current: the pull-down is three units of the amplifier's bias cell (kick), enabled once the cell's PMOS side runs.
-     - yield_settle at 1.62 V, -40 and 125 C (every mismatch sample's start-up); the crossing sweep's start-up at both supplies (doc/crossings.md, commit 3511062: 34.6 to 71.3 us).
+     - yield_settle at 1.62 V, -40 and 125 C (every mismatch sample's start-up); the crossing sweep's start-up at both supplies (doc/crossings.md, commit 435bf0f: 34.6 to 72.1 us).
      - Closed
    * - R27
      - A stop fed from the bias cell spread 1.4 times over the corners and parked the core; a limited pull-down enabled near VDD = 1.15 V let a 1 ms ramp to 1.98 V reach 0.66 to 0.67 V.
      - High
      - The limited pull-down (no stop), behind the headroom stop xhs, which cuts it while pg sits a threshold below na, where M1 has left saturation, so VDD must first carry the core's current; three units, slow enough for the comparator.
-     - ramps bench, 1 ms ramp to 1.62 and 1.98 V at every corner, project row ms_ramp_peak: 0.6006 V at most, extracted core, commit 016298d.
+     - ramps bench, 1 ms ramp to 1.62 and 1.98 V at every corner, project row ms_ramp_peak: 0.6014 V at most (ss_cold, 1.98 V), run E.
      - Closed

@@ -47,7 +47,7 @@ The cells have changed only in comments since.
 |---|---|---|---|---|
 | Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot (model: 5000) | 1.00 in every group | 0.999 to 1.000 | ≥ 0.95 |
 | Phase margin | 5 corners, 5 pF on VREF | 72.4 deg (ff_cold), flattered by the MIM overlap; without it: 70.5 deg (ff_cold) | | ≥ 55 deg |
-| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | met (loop bench on the extracted core) | | ≥ 55 deg |
+| Phase margin of the drawn core alone | 5 corners (`signoff/bgr_core.toml`) | 72.4 deg (ff_cold), flattered by the MIM overlap | | ≥ 55 deg |
 | Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 72.0 us (ss_cold) | | ≤ 100 us |
 | Drift, box method | -40 to 125 C, 5 corners | 28.8 ppm/C (ff_cold) | | ≤ 60 ppm/C |
 | Supply rejection at 10 kHz | 5 corners | 49.0 dB (ss_cold) | | ≥ 40 dB (plan: 46) |
@@ -67,6 +67,34 @@ The cells have changed only in comments since.
 | VREF sigma, mismatch | as the 5 % yield | 7.3 to 7.9 mV | 7.6 to 8.5 mV | |
 | Output noise at 1 kHz | tt | 1.44 uV/rtHz | 1.44 uV/rtHz | ≤ 1 (stretch, missed) |
 | Core area | `bgr_core.area_um2` | 68 686 um² (525.4 x 130.7 um) | | reported |
+
+### Phase margin without the MIM overlap
+
+Magic counts the metal4-over-metal3 overlap inside each `cap_mim_m3_1` as wiring
+capacitance, although the capacitor's top plate shields it in silicon. The extracted core
+therefore carries 309.88 fF from `out` to `xamp_xo` across Cc, and 179.50 fF (`na` to `ta`)
+and 179.18 fF (`nb` to `tb`) across the two Ct. This capacitance does not exist, and it
+raises every extracted phase margin above. The `loop_mimfree` bench
+(`benches/loop_mimfree.py`) removes every capacitor between the two terminals of a MIM
+from a copy of the extracted netlist and runs the loop deck on that copy. It prints what it
+removed for each MIM and fails when it finds no MIM or nothing to remove, so it cannot
+pass on a schematic. Its row `phase_margin_mimfree` stands in for the locked phase margin
+row, and the extraction's error stays open in `signoff/pending` (`extraction_mim_overlap`).
+
+The figures below come from the loop and loop_mimfree benches of run E. The core is the
+extracted layout and the start-up its schematic.
+
+| Corner | Phase margin, extracted | Without the MIM overlap | Difference |
+|---|---|---|---|
+| tt | 77.69 deg | 76.34 deg | -1.35 deg |
+| ss_cold | 79.25 deg | 77.98 deg | -1.27 deg |
+| fs_hot | 76.02 deg | 74.66 deg | -1.36 deg |
+| ff_cold | 72.41 deg | 70.48 deg | -1.93 deg |
+| ff_hot | 75.57 deg | 74.10 deg | -1.47 deg |
+
+The unity-gain frequency rises by about 4 % without the overlap (76.8 to 79.8 kHz at tt,
+116.6 to 121.5 kHz at ff_cold). The same 668.56 fF in three capacitors was removed at
+every corner.
 
 ## Start-up and power-down
 
@@ -103,39 +131,10 @@ the buffer (`cc_past_buffer`) fails LVS.
 
 `make crossings` runs dc, loop, psrr and startup at every process crossed with both
 resistor and capacitor corners, both temperature ends and both supplies, on the extracted
-core. On commit 3511062 (the start-up's pull-down at three units, its replica still at a
-fifth) every row held in all 40 cases of each bench; the plan's 46 dB rejection target is
-missed at sf, low R and C, -40 C, 1.62 V (42.3 dB), which `doc/crossings.md` and
+core. On commit 435bf0f every row held in all 40 cases of each bench, the start-up aim of
+50 us aside (72.1 us at sf, high R and C, -40 C, 1.62 V); the plan's 46 dB rejection target
+is missed at sf, low R and C, -40 C, 1.62 V (42.1 dB), which `doc/crossings.md` and
 `signoff/pending` list.
-
-### Phase margin without the MIM overlap
-
-Magic counts the metal4-over-metal3 overlap inside each `cap_mim_m3_1` as wiring
-capacitance, although the capacitor's top plate shields it in silicon. The extracted core
-therefore carries 309.98 fF from `out` to `xamp_xo` across Cc, and 170.91 fF (`na` to `ta`)
-and 173.05 fF (`nb` to `tb`) across the two Ct. This capacitance does not exist, and it
-raises every extracted phase margin above. The `loop_mimfree` bench
-(`benches/loop_mimfree.py`) removes every capacitor between the two terminals of a MIM
-from a copy of the extracted netlist and runs the loop deck on that copy. It prints what it
-removed for each MIM and fails when it finds no MIM or nothing to remove, so it cannot
-pass on a schematic. Its row `phase_margin_mimfree` stands in for the locked phase margin
-row, and the extraction's error stays open in `signoff/pending` (`extraction_mim_overlap`).
-
-The figures below come from `signoff sim signoff/visbgr.toml loop --corner C` and
-`signoff sim signoff/visbgr.toml loop_mimfree --corner C` on commit 40b7eb3, run at each
-corner one after another. The core is the extracted layout and the start-up its schematic.
-
-| Corner | Phase margin, extracted | Without the MIM overlap | Difference |
-|---|---|---|---|
-| tt | 77.63 deg | 76.26 deg | -1.37 deg |
-| ss_cold | 79.21 deg | 77.92 deg | -1.29 deg |
-| fs_hot | 76.13 deg | 74.76 deg | -1.37 deg |
-| ff_cold | 72.23 deg | 70.30 deg | -1.93 deg |
-| ff_hot | 75.52 deg | 74.05 deg | -1.47 deg |
-
-The unity-gain frequency rises by about 4 % without the overlap (77.7 to 80.7 kHz at tt,
-117.5 to 122.4 kHz at ff_cold). The same 653.94 fF in three capacitors was removed at
-every corner.
 
 ## Layout
 
@@ -145,8 +144,12 @@ every corner.
 centroid (Q1 in the centre) in a ring of 16 dummies; the resistor units in two rows with end
 dummies and the tap capacitors beside them; the mirror as one column with M1 to M3
 interleaved between dummies; and the amplifier with its pair in common centroid, its load
-mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit in one row over a
-channel of met2 tracks, one a net, wired by straight met3 drops. Each device is drawn by
+mirror interdigitated, the buffer, Cc, the bias cell and the power-down switches of the
+amplifier; and `bgr_power`, the header and the power-down switches, which stands on the
+pnp array. The blocks sit in one row over a channel of met2 tracks, one a net, wired by
+straight met3 drops (met4 over the pnp array). The mirror's and the amplifier's PMOS
+sources run on the switched rail vddc, a 1 um track beside vdd, while every n-well stays on
+vdd. Each device is drawn by
 Magic's own sky130 generator (`layout/devices.tcl`). The PNG above is made by `make layout`
 (`layout/png.py`); the GDS is never committed.
 
@@ -159,8 +162,8 @@ the amplifier's channel each input runs between two vss tracks, and in the core'
 out runs between the supplies, clear of both taps.
 
 `make layout` prints each resistor's centroid and, from the extracted core
-(`signoff extract`, read by `layout/coupling.py`), the coupling from out to the taps. On
-commit 950c450 it read:
+(`signoff extract`, read by `layout/coupling.py`), the coupling from out to the taps. In
+run E it read:
 
 | Figure | R1A | R1B | R0 | R2 |
 |---|---|---|---|---|
@@ -169,7 +172,7 @@ commit 950c450 it read:
 
 | Coupling from out (extracted core) | ta | tb | na | nb |
 |---|---|---|---|---|
-| Capacitance | 0.210 fF | 0.216 fF | 0.000 fF | 0.000 fF |
+| Capacitance | 0.195 fF | 0.200 fF | 0.000 fF | 0.000 fF |
 
 ## Commands
 
@@ -186,7 +189,7 @@ commit 950c450 it read:
 - `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing.
 - `make sim BENCH=model CORNER=tt` runs the model bench at one corner: its block fits, the
   transistors' VREF(T), err_mv and the estimates (about 30 s).
-- `make plots RUN=build/signoff/visbgr/spec LABEL="extracted core, signoff run of 69c7f71"`
+- `make plots RUN=build/signoff/visbgr/spec LABEL="extracted core, make signoff of 6786475"`
   draws the datasheet's curves into `doc/plots/` from a run's spec folder. `LABEL` must name the netlist
   and the run, because it is printed on every plot. The psrr bench's `psrr.dat` and every
   other curve must be in that folder, or nothing is drawn.
@@ -194,14 +197,17 @@ commit 950c450 it read:
 The project needs `signoff`, the sign-off command of this workplace; `.ci/run` checks that
 it is installed, with ngspice, Magic, Netgen, KLayout and the sky130A kit under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. While rows or parts stand in `signoff/pending`, the best it can say is SIGNOFF OPEN.
+off. A pending row keyed to one of signoff's own checks (`visbgr:spec:ROW`) would leave it at
+SIGNOFF OPEN at best; the rows in `signoff/pending` today are the project's own (stretch
+rows, the plan's targets and budgets, and the extraction's MIM overlap), and both
+configurations end in SIGNOFF PASS in run E.
 
 ## Where things are
 
 | Path | What |
 |---|---|
 | `cells/` | the circuit, one block a file, each size with its reason |
-| `benches/` | ngspice decks and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`); `loop_mimfree.py`, the loop bench without the MIM overlap; `crossings.toml` and `crossings.py` for the crossing sweep |
+| `benches/` | ngspice decks and their post scripts (`settle.py`, `loop_pm.py`, `drift_tc.py`, `modes.py`); the start-up and power-down decks (`startup.sp`, `rampdip.sp`, `ramps.sp`, `standby.sp`, `wake.sp`, `modes.sp`); `loop_mimfree.py`, the loop bench without the MIM overlap; `crossings.toml` and `crossings.py` for the crossing sweep |
 | `layout/` | `bgr_core.py` (the layout script), `devices.tcl` (device cells), `png.py` |
 | `model/` | the model of VREF: `core.py` (the equations), `fits.py` (the block fits), `bench.py` (the model bench) and `decks/` (the block simulations it fills in and runs) |
 | `signoff/` | `visbgr.toml` and `bgr_core.toml`, the locked limits' copies, `pending` |

@@ -1,10 +1,11 @@
 # visbgr datasheet
 
 visbgr is a 0.6 V current-mode bandgap reference for the sensor ADC of an industrial and
-automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 13.6 uA at
+automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 13.75 uA at
 1.8 V and 27 C, and drives the ADC's 5 pF reference input directly. It is not trimmed:
 at 1.62 V, every one of 800 mismatch samples over the four process corners and both
-temperature ends sits within 5 % of 0.6 V.
+temperature ends sits within 5 % of 0.6 V. It powers up without overshooting, and its
+power-down input `en` leaves it drawing 0.23 nA at 27 C.
 
 ## How it works
 
@@ -100,58 +101,73 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), fs
 low R and C). Min and Max are the extremes over the conditions given, Typ is the tt figure,
 and the limit is the specification's. The source column names the netlist and the run:
 
-- A: `signoff run signoff/visbgr.toml` on commit 69c7f71. The core is simulated from its
-  extracted layout and the start-up from its schematic ("extracted"). Signoff's own tables
-  label these figures "schematic", because one listed cell still is.
-- B: `signoff run signoff/bgr_core.toml` on commit 69c7f71, the extracted core alone.
-- M: the model bench in run A, against the transistors of run A.
-- C: `signoff sim signoff/visbgr.toml loop_mimfree --corner C` at each corner on commit
-  40b7eb3, extracted core and start-up schematic. The plain loop bench, run beside it on
-  the same commit, reads the figures of run A.
+- A: run E, `make signoff` on a clean clone of commit 6786475: `signoff run
+  signoff/visbgr.toml`. The core is simulated from its extracted layout and the start-up
+  from its schematic ("extracted"). Signoff's own tables label these figures "schematic",
+  because one listed cell still is. The cells have changed only in comments since.
+- B: `signoff run signoff/bgr_core.toml` in run E, the extracted core alone.
+- M: the model bench in run E, against the transistors of the same run.
+- C: the loop_mimfree bench in run E, extracted core and start-up schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| VREF | tt, no mismatch | | 0.6003 V | | 0.594 to 0.606 V | extracted, A |
-| VREF | 5 corners, no mismatch | 0.5971 V | | 0.6003 V | 0.588 to 0.612 V | extracted, A |
+| VREF | tt, no mismatch | | 0.6002 V | | 0.594 to 0.606 V | extracted, A |
+| VREF | 5 corners, no mismatch | 0.5970 V | | 0.6002 V | 0.588 to 0.612 V | extracted, A |
 | VREF within 5 % of 0.6 V | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss, fs, ff | 100 % | | | ≥ 95 % | extracted, A |
-| VREF within 3 % of 0.6 V | as above | 94 % | | 96 % | ≥ 95 % (stretch, missed at tt, -40 C) | extracted, A |
-| VREF sigma, mismatch | as above | 8.10 mV | | 9.19 mV | | extracted, A |
-| Drift, box method | -40 to 125 C, 5 corners | 26.2 ppm/C | 28.2 ppm/C | 28.9 ppm/C | ≤ 60 ppm/C | extracted, A |
-| VREF over temperature | -40 to 125 C, 5 corners | 0.5971 V | | 0.6011 V | | extracted, A |
-| Supply current | tt | | 13.6 uA | | ≤ 25 uA | extracted, A |
-| Supply current | 5 corners | 11.4 uA | | 16.6 uA | | extracted, A |
-| Supply rejection at 10 kHz | 5 corners | 51.4 dB | 57.2 dB | 63.2 dB | ≥ 40 dB | extracted, A |
-| Supply rejection at 1 Hz | 5 corners | 49.1 dB | 75.8 dB | 77.0 dB | | extracted, A |
-| Supply rejection, lowest from 1 Hz to 1 MHz | 5 corners, at 250 to 320 kHz | 19.0 dB | 20.3 dB | 20.9 dB | | extracted, A |
-| Phase margin, 5 pF on VREF | 5 corners, flattered by the MIM overlap (next row) | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, A |
-| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF | 70.3 deg | 76.3 deg | 77.9 deg | ≥ 55 deg (project) | extracted, C |
-| Unity-gain frequency of the loop | 5 corners | 66 kHz | 78 kHz | 118 kHz | | extracted, A |
-| Gain margin | 5 corners | 11.9 dB | 13.1 dB | 15.8 dB | | extracted, A |
-| DC loop gain | 5 corners | 81.2 dB | 86.7 dB | 87.9 dB | ≥ 60 dB (project) | extracted, A |
-| Start-up, 10 us ramp to 1.62 V, to within 1 % | 5 corners | 45.0 us | 56.1 us | 68.5 us | ≤ 100 us | extracted, A |
-| Start-up of each mismatch sample | the 800 yield samples | | | 72.9 us | ≤ 100 us (project) | extracted, A |
-| Peak VREF during start-up | 10 us ramp to 1.62 V, 5 corners | 1.27 V | 1.33 V | 1.38 V | | extracted, A |
-| VREF after a 10 ms supply ramp | 5 corners | 0.5971 V | | 0.6003 V | 0.588 to 0.612 V (project) | extracted, A |
-| Recovery from a 30 us dip of VDD to 0.5 V, to within 1 % | 5 corners | 13.5 us | 21.9 us | 28.4 us | ≤ 100 us (project) | extracted, A |
-| Peak VREF after the dip | 5 corners | 0.61 V | 0.95 V | 1.41 V | | extracted, A |
+| VREF within 3 % of 0.6 V | as above | 96 % | | 98 % | ≥ 95 % (stretch) | extracted, A |
+| VREF sigma, mismatch | as above | 7.26 mV | | 7.89 mV | | extracted, A |
+| Drift, box method | -40 to 125 C, 5 corners | 26.2 ppm/C | 28.1 ppm/C | 28.8 ppm/C | ≤ 60 ppm/C | extracted, A |
+| VREF over temperature | -40 to 125 C, 5 corners | 0.5970 V | | 0.6011 V | | extracted, A |
+| Supply current | tt | | 13.75 uA | | ≤ 25 uA | extracted, A |
+| Supply current | 5 corners | 11.53 uA | | 17.25 uA | | extracted, A |
+| Supply rejection at 10 kHz | 5 corners | 49.0 dB | 55.4 dB | 61.0 dB | ≥ 40 dB | extracted, A |
+| Supply rejection at 1 Hz | 5 corners | 48.0 dB | 76.2 dB | 77.5 dB | | extracted, A |
+| Phase margin, 5 pF on VREF | 5 corners, flattered by the MIM overlap (next row) | 72.4 deg | 77.7 deg | 79.3 deg | ≥ 55 deg | extracted, A |
+| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF | 70.5 deg | 76.3 deg | 78.0 deg | ≥ 55 deg (project) | extracted, C |
+| Unity-gain frequency of the loop | 5 corners | 65 kHz | 77 kHz | 117 kHz | | extracted, A |
+| Gain margin | 5 corners | 11.7 dB | 12.9 dB | 15.7 dB | | extracted, A |
+| DC loop gain | 5 corners | 81.9 dB | 87.8 dB | 89.0 dB | ≥ 60 dB (project) | extracted, A |
+| Start-up, 10 us ramp to 1.62 V, to within 1 % | 5 corners | 41.7 us | 55.6 us | 72.0 us | ≤ 100 us (aim 50) | extracted, A |
+| Start-up of each mismatch sample | the 800 yield samples | 40.4 us | | 80.1 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF during start-up, 10 us ramp | 1.62 and 1.98 V, 5 corners | 0.5997 V | 0.6020 V | 0.6048 V | ≤ 0.66 V (project) | extracted, A |
+| Peak VREF, 1 us and 1 ms ramps | 1.62 and 1.98 V, 5 corners | 0.5974 V | 0.6021 V | 0.6051 V | ≤ 0.66 V (project) | extracted, A |
+| Peak supply current during start-up | every ramp, both supplies, 5 corners | 11.6 uA | | 17.9 uA | ≤ 100 uA (project) | extracted, A |
+| VREF after a 10 ms supply ramp | 5 corners | 0.5970 V | | 0.6002 V | 0.588 to 0.612 V (project) | extracted, A |
+| Recovery from a 30 us dip of VDD to 0.5 V, to within 1 % | 5 corners | 23.4 us | 28.0 us | 28.1 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF after the dip | 5 corners | 0.6088 V | 0.6135 V | 0.6597 V | ≤ 0.66 V (project) | extracted, A |
+| Supply current, en low for 1.1 ms | 5 corners | 0.10 nA | 0.23 nA | 2.85 nA | ≤ 1 nA at tt, ≤ 10 nA (project) | extracted, A |
+| VREF, en low | 5 corners | | | 0.0003 mV | ≤ 10 mV (project) | extracted, A |
+| en left undriven | 5 corners | | | 0.001 mV on en, 2.84 nA | ≤ 100 mV, ≤ 10 nA (project) | extracted, A |
+| Wake, en rising with VDD steady, to within 1 % | 5 corners | 30.6 us | 40.0 us | 63.1 us | ≤ 100 us (aim 50, project) | extracted, A |
+| Peak VREF on waking | 5 corners | 0.5998 V | 0.6019 V | 0.6065 V | ≤ 0.66 V (project) | extracted, A |
+| Peak supply current in the mode changes | 6 cases, 5 corners | 11.5 uA | | 37.1 uA | ≤ 100 uA (project) | extracted, A |
 | Output noise density at 1 kHz | tt | | 1.44 uV/rtHz | | ≤ 1 uV/rtHz (stretch, missed) | extracted, A |
 | Offset gain dVREF/dVos | 5 corners | 8.436 V/V | 8.441 V/V | 8.451 V/V | | extracted, A |
 | Tap ratio k = v(ta)/v(na) | 5 corners | | 0.708 | | | extracted, A |
-| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF, flattered by the MIM overlap | 72.2 deg | 77.6 deg | 79.2 deg | ≥ 55 deg | extracted, B |
-| Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.065 mV | | 0.19 mV | ≤ 2 mV | model and extracted, M |
-| Core area | `bgr_core`, 508.8 x 126.2 um | | 64 231 um² | | reported | layout, B |
+| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF, flattered by the MIM overlap | 72.4 deg | 77.7 deg | 79.3 deg | ≥ 55 deg | extracted, B |
+| Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.074 mV | | 0.22 mV | ≤ 2 mV | model and extracted, M |
+| Core area | `bgr_core`, 525.4 x 130.7 um | | 68 686 um² | | reported | layout, B |
 
-The peaks are the highest VREF of the startup bench's transient (see the start-up curve
-below) and of the rampdip bench's after the dip.
+The peaks are the highest VREF and supply current of each bench's transient: startup
+(10 us ramp), ramps (1 us and 1 ms), rampdip (10 ms ramp, then the dip), wake and modes.
+The dip's peak at fs_hot is 0.3 mV inside its row (the design failures' note 26).
 
 ## Using it
 
-VREF is within 1 % of its final value 100 us after the start of a 10 us supply ramp to
-1.62 V. It does not rise monotonically. The start-up turns the mirror fully on until Q1
-conducts, so VREF follows VDD to 1.27 to 1.38 V, stays above 0.66 V for 20 to 40 us, and
-then falls to 0.6 V. The same happens after a dip of VDD, when VREF reaches up to 1.41 V
-before it settles within 30 us of the dip's end. The ADC's reference input must therefore
-tolerate VDD, and the ADC must not convert until VREF has settled.
+Drive `en` from 1.8 V logic on the same VDD. With `en` high the reference starts on its own
+as VDD rises, from any ramp between 1 us and 10 ms, and VREF is within 1 % of its final
+value 100 us after the start of a 10 us ramp to 1.62 V (72 us at the slowest corner). VREF
+rises without overshoot: it peaks at 0.605 V at most on every ramp, and at 0.66 V after a
+30 us dip of VDD to 0.5 V. The ADC must still not convert until VREF has settled.
+
+Pull `en` low to power the reference down. VREF falls to vss, and the supply current falls
+to 0.23 nA at 27 C and 2.85 nA at most at 125 C after 1 ms. `en` may be pulsed or ramped
+slowly: a pulse low of 1 us or 10 us, `en` rising during the supply ramp, `en` low through a
+supply dip, and `en` ramped up or down over 1 ms each end fully on or fully off, with no
+state in between and no supply current above 37 uA on the way. After `en` rises, VREF is
+within 1 % by 100 us (63 us at the slowest corner). Left undriven, `en` is held low by a
+keeper (0.42/8 nfet, at most 5 to 6 uA for your driver to overcome while it switches), so
+the reference stays off.
 
 Supply ripple between 100 kHz and 1 MHz reaches VREF with only 19 to 21 dB of rejection,
 because the loop has no gain left there and R2 with the 5 pF load filters only above about
@@ -166,11 +182,11 @@ loop and was present in every figure above.
 
 ## Mismatch and yield
 
-VREF's spread is set by the amplifier. Its input offset sigma is 0.91 to 0.93 mV (30 seeded
-runs of `bgr_amp` alone), and through the offset gain that is 7.7 mV of the 8.1 to 9.2 mV of
-VREF sigma. A mirror string's sigma is 0.10 to 0.18 % and a pnp unit's VEB sigma 0.07 to
-0.13 mV. The spread is kept inside 5 % at every corner: the worst sample of the 800 reads
-0.5704 V.
+VREF's spread is set by the amplifier. Its input offset sigma is 0.85 to 0.88 mV (30 seeded
+runs of `bgr_amp` alone, model bench of run E), and through the offset gain that is 7.2 to
+7.4 mV of the 7.3 to 7.9 mV of VREF sigma. A mirror string's sigma is 0.10 to 0.18 % and a
+pnp unit's VEB sigma 0.08 to 0.13 mV. The spread is kept inside 5 % at every corner: the
+samples of the 800 read 0.5804 to 0.6226 V.
 
 The model's estimates (labelled estimates, from 5000 random dies each) sit beside the
 100-sample runs below. Both are at 1.62 V. The model draws each device's error from the
@@ -178,18 +194,21 @@ sigma fitted at that process corner, and the 100-sample runs come from the same 
 
 | Group | VREF sigma, 100 samples | VREF sigma, model estimate | Within 5 %, 100 samples | Within 5 %, model estimate | Within 3 %, 100 samples | Within 3 %, model estimate |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 8.93 mV | 8.70 mV | 100 % | 99.9 % | 94 % | 95.2 % |
-| tt, 125 C | 8.18 mV | 8.15 mV | 100 % | 100 % | 96 % | 97.4 % |
-| ss, -40 C | 9.19 mV | 8.87 mV | 100 % | 99.9 % | 95 % | 95.0 % |
-| ss, 125 C | 8.33 mV | 8.23 mV | 100 % | 100 % | 96 % | 97.2 % |
-| fs, -40 C | 8.83 mV | 8.76 mV | 100 % | 99.9 % | 95 % | 95.1 % |
-| fs, 125 C | 8.16 mV | 8.24 mV | 100 % | 100 % | 95 % | 97.0 % |
-| ff, -40 C | 8.80 mV | 8.66 mV | 100 % | 99.9 % | 95 % | 95.0 % |
-| ff, 125 C | 8.10 mV | 8.14 mV | 100 % | 100 % | 95 % | 97.2 % |
+| tt, -40 C | 7.74 mV | 8.27 mV | 100 % | 99.9 % | 96 % | 96.2 % |
+| tt, 125 C | 7.26 mV | 7.71 mV | 100 % | 100 % | 97 % | 98.1 % |
+| ss, -40 C | 7.89 mV | 8.49 mV | 100 % | 99.9 % | 97 % | 95.8 % |
+| ss, 125 C | 7.31 mV | 7.83 mV | 100 % | 100 % | 98 % | 98.0 % |
+| fs, -40 C | 7.81 mV | 8.25 mV | 100 % | 99.9 % | 97 % | 96.2 % |
+| fs, 125 C | 7.33 mV | 7.74 mV | 100 % | 100 % | 98 % | 97.8 % |
+| ff, -40 C | 7.72 mV | 8.16 mV | 100 % | 99.9 % | 97 % | 96.1 % |
+| ff, 125 C | 7.26 mV | 7.64 mV | 100 % | 100 % | 98 % | 98.0 % |
 
 The ss group is the ss_cold corner's process (high R and C), and the fs and ff groups are
 those of fs_hot and ff_hot (low R and C). A 100-sample sigma carries about 7 % of sampling
-error of its own, and a count of 94 against 95 is one sample.
+error of its own. Before the power-down work the same samples read 8.1 to 9.2 mV and the
+amplifier's offset 0.91 to 0.93 mV. The power-down work replaced the buffer's clamps, moved
+the PMOS sources to vddc and added switches on the first stage's outputs; which of these
+lowered the offset was not traced.
 
 ![VREF of the yield samples, with the model's estimate](plots/yield.png)
 
@@ -206,9 +225,9 @@ model splits it by source at the same point:
 | Mirror | 0.17 uV/rtHz | the three strings |
 | Sum | 1.44 uV/rtHz | the model's estimate (the `.noise` run reads 1.44 uV/rtHz) |
 
-A hand `.noise` run at tt on the extracted netlist of run A, with each device's share
-printed, puts 0.91 uV/rtHz in the amplifier's NMOS load mirror and 0.68 uV/rtHz in Q1,
-nearly all of it Q1's flicker noise. The stretch row of 1 uV/rtHz would need both of them
+A hand `.noise` run at tt on the extracted netlist of the signoff run of commit 69c7f71,
+with each device's share printed, puts 0.91 uV/rtHz in the amplifier's NMOS load mirror
+and 0.68 uV/rtHz in Q1, nearly all of it Q1's flicker noise. The stretch row of 1 uV/rtHz would need both of them
 lowered.
 
 Integrated from 0.1 Hz to 10 kHz, the model estimates 153 uV rms at tt and 143 to 167 uV rms
@@ -223,15 +242,24 @@ window, the flicker noise sets what averaging can remove.
 | `dc.vref`, `dc.idd_ua` | dc | 10 us supply ramp, VREF and supply current averaged over 250 to 300 us |
 | `yield.vref`, `in5pct`, `in3pct`, `settle_us` | yield | The start-up transient, one mismatch sample a run. The final value is the mean of the last 20 us. in5pct is 1 when it is within 30 mV of 0.6 V, in3pct when within 18 mV. |
 | `startup.settle_us` | startup | A 10 us ramp to the supply and a 300 us run. The final value is the time-weighted mean of the last 20 us, and the figure is the last time VREF is more than 1 % from it, interpolated between samples. It reads the run's length when the final value is more than 30 mV from 0.6 V. |
+| `startup.vref_peak`, `idd_peak_ua` | startup | the highest VREF and supply current of the 10 us ramp's run |
+| `startup.bias_lead_us` | startup | the release (st's last fall through VDD/2) less the time the bias cell's PMOS copy (`bias`) first rises through VDD/2 |
+| `startup.cg_drop_mv` | startup | for each common-gate device of the buffer, its settled VSG (mean of the last 20 us) less its lowest VSG from the release on; the larger of the two |
 | `rampdip.vref_ramp`, `settle_us`, `vref` | rampdip | A 10 ms ramp, with VREF read over 10.4 to 10.5 ms. Then a 30 us dip to 0.5 V, with settling measured from the dip's end as for startup. |
+| `rampdip.vref_peak_ramp`, `vref_peak_dip`, `idd_peak_ua` | rampdip | the highest VREF up to the dip and from the dip on, and the highest supply current |
+| `ramps.vref_peak_1us`, `vref_peak_1ms`, `idd_peak_ua_1us`, `idd_peak_ua_1ms` | ramps | two copies, a 1 us and a 1 ms ramp to the supply, run for 1.2 ms; the highest VREF and supply current of each |
+| `standby.idd_na`, `vref_off_mv` | standby | en held low through 1 kOhm from the start; supply current averaged and VREF's largest magnitude over 1.1 to 1.2 ms |
+| `standby.en_open_mv`, `idd_open_na`, `vref_open_mv` | standby | a second copy with en left open: en's and VREF's largest magnitude and the supply current over 1.1 to 1.2 ms |
+| `wake.settle_us`, `vref_peak`, `idd_peak_ua` | wake | en low through the supply ramp, then a 100 ns edge at 300 us; settling measured from 300 us as for startup, peaks after 300 us |
+| `modes.ends_on`, `ends_off`, `idd_peak_ua` | modes | six copies (en low for 1 us and 10 us, en rising in a 200 us ramp, en low through a dip, en ramped up and down over 1 ms), run for 1.4 ms. A case ends on when VREF stays within 1 % of 0.6 V over the last 20 us, off when VREF stays under 10 mV and the mean supply current is under 10 nA; each prints 1 when it ends as expected, and its highest supply current. |
 | `loop.pm_deg`, `ugf_hz`, `gm_db`, `dc_gain_db` | loop | Double injection between out and pg (Tian), T = (Tv·Ti − 1)/(Tv + Ti + 2). The phase margin is 180 deg plus the phase of T at the highest crossing of unity, the smallest where there are several. A phase lead at the crossing is an error, not a margin. |
 | `loop.core_pole_hz` | loop | the −3 dB point of the core's transfer from pg to the tap difference |
-| `loop_mimfree.pm_deg` and the loop's other figures | loop_mimfree | The loop bench on a copy of the extracted netlist without any capacitor between the two terminals of a MIM. Magic counts the metal4-over-metal3 overlap inside each MIM as wiring (310 fF across Cc, 171 and 173 fF across the two Ct), which the top plate shields in silicon. It prints the capacitors and fF removed for each MIM and fails when there is nothing to remove. |
+| `loop_mimfree.pm_deg` and the loop's other figures | loop_mimfree | The loop bench on a copy of the extracted netlist without any capacitor between the two terminals of a MIM. Magic counts the metal4-over-metal3 overlap inside each MIM as wiring (310 fF across Cc, 180 and 179 fF across the two Ct in run A), which the top plate shields in silicon. It prints the capacitors and fF removed for each MIM and fails when there is nothing to remove. |
 | `drift.tc_ppm`, `vmin`, `vmax` | drift | `.dc temp -40 125 5`, then (max − min)/(mean × 165 C). The sweep must cover -40 to 125 C in steps of at most 5 C. |
 | `psrr.psrr_10k_db`, `psrr_dc_db` | psrr | AC from the supply to VREF at 10 kHz and at 1 Hz |
 | `noise.vn_1k_uv` | noise | `.noise` at 1 kHz, output density at VREF |
 | `offset.offset_gain`, `tap_ratio` | offset | A known offset source in series with the amplifier's inverting input, swept over ±2 mV. k = v(ta)/v(na). |
-| `model.err_mv` and the estimates | model | see The model below |
+| `model.err_mv`, `gradient_shift_mv` and the estimates | model | see The model below |
 | `bgr_core.area_um2` | signoff lvs | the drawn core's bounding box |
 
 Every bench that rests on an operating point (loop, psrr, noise, offset, drift) prints the
@@ -260,24 +288,28 @@ corner and fits:
 | noise densities, flicker and white | `.noise` of `bgr_amp`, of the mirror and of one pnp at each of Q1's and a Q2 unit's currents |
 
 It then runs the transistors' VREF from -40 to 125 C (`.dc temp`, the drawn core extracted)
-and prints `err_mv`, the largest |model − transistors|. The estimates are printed with names
+and prints `err_mv`, the largest |model − transistors|. It also prints `gradient_shift_mv`,
+VREF's largest shift from -40 to 125 C under a 0.1 % sheet gradient across the resistor
+array in x or in y, each resistor's error taken at its drawn centroid (0.027 mV in run A).
+The estimates are printed with names
 ending in `_est`. They are the yield within 5 % and 3 % and VREF's mean and sigma at
 1.62 V, -40 and 125 C from 5000 random dies, the offset gain, and the noise density at 1 kHz
 and integrated over 0.1 Hz to 10 kHz.
 
 | Corner | err_mv | Offset gain estimate | Noise at 1 kHz, estimate | Noise 0.1 Hz to 10 kHz, estimate |
 |---|---|---|---|---|
-| tt | 0.065 | 8.443 V/V | 1.44 uV/rtHz | 153 uV rms |
-| ss_cold | 0.098 | 8.440 V/V | 1.35 uV/rtHz | 143 uV rms |
-| fs_hot | 0.187 | 8.405 V/V | 1.50 uV/rtHz | 160 uV rms |
-| ff_cold | 0.094 | 8.442 V/V | 1.34 uV/rtHz | 143 uV rms |
-| ff_hot | 0.094 | 8.451 V/V | 1.57 uV/rtHz | 167 uV rms |
+| tt | 0.074 | 8.443 V/V | 1.44 uV/rtHz | 153 uV rms |
+| ss_cold | 0.096 | 8.440 V/V | 1.35 uV/rtHz | 143 uV rms |
+| fs_hot | 0.225 | 8.405 V/V | 1.50 uV/rtHz | 160 uV rms |
+| ff_cold | 0.104 | 8.442 V/V | 1.34 uV/rtHz | 143 uV rms |
+| ff_hot | 0.104 | 8.451 V/V | 1.57 uV/rtHz | 167 uV rms |
 
 The offset bench measures 8.436 to 8.451 V/V on the transistors.
 
 The planted fault `r0_piece_short` draws R0's piece 1.5 um short in both the schematic and
 the layout. VREF then rises by about 5 mV (0.6044 V at tt), and the model, which keeps the
-designed length, misses its row at 5.37 to 5.47 mV (run A's faults check). Every transistor
+designed length, misses its row (run A's faults check; 5.37 to 5.47 mV in the run of
+commit 69c7f71). Every transistor
 row still holds with the fault in place. The drift reads up to 43.2 ppm/C, and the yield
 groups keep 100 of 100 samples within 5 % (`signoff sim` of every transistor bench at the
 five corners and of the yield rows, extracted core, in a copy of the project with the patch
@@ -287,8 +319,9 @@ applied).
 
 ## Curves
 
-The curves are drawn by `make plots` from the spec folder of the signoff run of 69c7f71
-(extracted core, start-up schematic), which each plot names.
+The curves are drawn by `make plots` from the spec folder of run A (extracted core,
+start-up schematic), which each plot names. The start-up curve shows the 10 us ramp to both
+supplies at every corner.
 
 ![VREF over temperature](plots/vref_temp.png)
 ![Loop gain at the corner of the lowest phase margin](plots/loop.png)
@@ -299,12 +332,16 @@ The curves are drawn by `make plots` from the spec folder of the signoff run of 
 
 ![bgr_core layout](plots/bgr_core_layout.png)
 
-The drawn core measures 507.2 x 126.2 um (64 026 um²). The pnp array is a 3 x 3 common
-centroid (Q1 in the centre) in a ring of 16 dummies. The resistor units sit in two rows with
-end dummies and the tap capacitors beside them: R1A and R1B interdigitated, R0 and R2 in two
-mirrored side groups and the centre column, so every resistor's centroid lies on the
-array's centre column. Every resistor's guard ring is strapped to vss. M1 to M3 are one
-interleaved column between dummies. The amplifier has its pair in common centroid, its load
-mirror interdigitated, the buffer, Cc and the bias cell. The blocks sit in one row over a
-channel of met2 tracks and are wired by straight met3 drops. The core is DRC and LVS clean
-and is extracted by Magic with wiring capacitance for every bench above.
+The drawn core measures 525.4 x 130.7 um (68 686 um²). The pnp array is a 3 x 3 common
+centroid (Q1 in the centre) in a ring of 16 dummies, with the power-down switches
+(`bgr_power`) standing on it. The resistor units sit in two rows with end dummies and the
+tap capacitors beside them: R1A and R1B interdigitated, R0 and R2 in two mirrored side
+groups and the centre column, so every resistor's centroid lies on the array's centre
+column. Every resistor's guard ring is strapped to vss. M1 to M3 are one interleaved column
+between dummies. The amplifier has its pair in common centroid, its load mirror
+interdigitated, the buffer, Cc, the bias cell and its power-down switches. The blocks sit
+in one row over a channel of met2 tracks and are wired by straight met3 drops. The PMOS
+sources of the mirror and the amplifier run on the switched rail vddc, and every n-well on
+vdd. The core is DRC and LVS clean and is extracted by Magic with wiring capacitance for
+every bench above. The coupling from out to the taps reads 0.195 fF to ta and 0.200 fF to
+tb (run E).
