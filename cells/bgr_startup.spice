@@ -72,7 +72,7 @@ xke kc en kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps
 xki kf wake kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pg pull-down, limited
-* N = 3 bias units from kick: pg slews at about 25 mV/us, slow enough for the comparator's
+* N = 3 bias units from kick: pg slews at about 25 mV/us (estimate), slow enough for the comparator's
 * 2 to 3 us decision at -40 C
 xpl1 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl2 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

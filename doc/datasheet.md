@@ -44,13 +44,13 @@ The core has a second stable state with no current, and the amplifier's own bias
 one too. `bgr_startup` breaks both, statically, so it re-arms however slowly VDD rises and
 after any dip. A weak current of about 65 nA first lifts `kick`, which wakes the amplifier's
 bias cell. Once a copy of that cell's PMOS unit conducts (`bias` high), the start-up pulls
-pg down through three units of the same bias, about 25 mV/us. While it pulls, `st` joins the
+pg down slowly, through three units of the same bias. While it pulls, `st` joins the
 amplifier's two first-stage outputs (`hold`), so the second stage sits at its operating
 point and neither fights the pull-down nor slams pg. A comparator releases the core once
 na rises above a replica pnp fed with a twelfth of M1's current, that is once Q1 carries
 its share, and a headroom stop holds the pull-down off while VDD is too low for M1 to stay
-in saturation. VREF therefore rises to its final value with no overshoot past 0.61 V on
-any supply ramp from 1 us to 10 ms, after a dip, or on waking.
+in saturation. VREF therefore peaks at 0.605 V at most on any supply ramp from 1 us to
+10 ms and at 0.607 V on waking, and reaches 0.660 V after a dip at fs_hot (run A below).
 
 ### Power-down
 
