@@ -11,8 +11,8 @@ up without overshoot, from any supply ramp and after a dip, and has a power-down
 
 The whole circuit is built as transistors, and the core (`bgr_core`), its power-down
 switches included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
-locked row and every project row is met at the five corners on the extracted core with the
-start-up as a schematic, and a Python model of VREF built from block fits agrees with the
+locked row and every project row, the stretch rows aside, is met at the five corners on
+the extracted core with the start-up as a schematic, and a Python model of VREF built from block fits agrees with the
 transistors within 0.23 mV. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
 user guide: how the circuit works, its block diagram and ports, what changed from the
 published circuit, the electrical characteristics, how each figure is measured, the model
