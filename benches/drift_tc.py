@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # box-method drift of VREF
-import os
 import sys
 
 import numpy as np
 
-from wrdata import read_table
+from wrdata import data_path, read_table
 
 T_FIRST = -40.0     # C, the sweep's first temperature
 T_LAST = 125.0      # C, its last
@@ -40,12 +39,8 @@ def box_tc_ppm(vref):
 
 
 def main(argv):
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "drift.dat")
-    else:
-        print("drift_tc.py: no sweep: give drift.dat's path or set SIGNOFF_DIR", file=sys.stderr)
+    path = data_path(argv, "drift.dat", "drift_tc.py", "sweep")
+    if path is None:
         return 2
     try:
         _, vref = read_sweep(path)

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # end states of the mode-change cases
-import os
 import sys
 
 import numpy as np
 
-from wrdata import read_table
+from wrdata import data_path, read_table
 
 # deck order of modes.sp, with the state each case must end in
 CASES = [("en_pulse_1us", "on"), ("en_pulse_10us", "on"), ("en_in_supply_ramp", "on"),
@@ -51,12 +50,8 @@ def end_state(t, vref, idd):
 
 
 def main(argv):
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "modes.dat")
-    else:
-        print("modes.py: no trace: give modes.dat's path or set SIGNOFF_DIR", file=sys.stderr)
+    path = data_path(argv, "modes.dat", "modes.py", "trace")
+    if path is None:
         return 2
     try:
         t, vref, idd = read_cases(path)

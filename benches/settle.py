@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # start-up settling of VREF
-import os
 import sys
 
 import numpy as np
 
-from wrdata import read_table
+from wrdata import data_path, read_table
 
 VREF_TARGET = 0.6      # V, the reference's nominal value
 WINDOW = 20e-6         # s, the final value is averaged over the run's last 20 us
@@ -76,12 +75,8 @@ def main(argv):
             print("settle.py: --from needs a time in seconds", file=sys.stderr)
             return 2
         del args[i:i + 2]
-    if args:
-        path = args[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "vref.dat")
-    else:
-        print("settle.py: no trace: give vref.dat's path or set SIGNOFF_DIR", file=sys.stderr)
+    path = data_path(args, "vref.dat", "settle.py", "trace")
+    if path is None:
         return 2
     try:
         t, v = read_trace(path)

@@ -1,6 +1,7 @@
 # wrdata tables
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -47,3 +48,14 @@ def read_value(path, name, error):
     if not np.isfinite(value):
         raise error(f"{path}: not a finite number: {found[0]!r}")
     return value
+
+
+def data_path(args, name, script, what):
+    """The data file a post script reads: its path on the command line, or `name` in
+    $SIGNOFF_DIR. None, with the reason printed, when neither is given."""
+    if args:
+        return args[0]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], name)
+    print(f"{script}: no {what}: give {name}'s path or set SIGNOFF_DIR", file=sys.stderr)
+    return None
