@@ -1,10 +1,4 @@
 * bgr_startup start-up and bias wake-up
-* Every function is static, with no capacitor or one-shot, so each re-arms whenever its
-* condition is lost, however slowly VDD rises. First the amplifier's bias cell is woken
-* through kick and seen running on its PMOS side (bias). Then a pull-down of a few bias
-* units slews pg, while st joins the amplifier's first-stage outputs so the amplifier
-* neither fights it nor slams pg. The core is released once Q1 conducts, never at a
-* fraction of the current, because below half the current neither pnp conducts.
 .subckt bgr_startup vdd vss pg na kick bias st en
 
 * complement of en
@@ -32,6 +26,8 @@ xwm pw wn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.
 xwp pw pw vs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * core start, na against replica r
+* Release only once Q1 conducts, never at a fraction of the current: below half the
+* current neither pnp conducts. Every part here is static, so it re-arms on any slow ramp.
 * replica: W/L = 1/40, 1/12 of M1 (three strings of 4/20 + 4/20), gate on pg, so the
 * release waits until Q1 carries a twelfth of the branch; at the operating point na sits
 * 23 to 63 mV above r, far beyond the comparator's offset
@@ -58,7 +54,7 @@ xio st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * amplifier bias wake-up on kick
 * bias: one PMOS unit of the amplifier's bias cell, so bias rises only once that cell's
-* PMOS side conducts; the sink is Iw/2, a quarter of the unit's least current
+* PMOS side conducts; the sink is Iw/2, about a tenth of the unit's current
 xbs bias wn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbo bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wake high lifts kick until bias rises
@@ -72,8 +68,8 @@ xke kc en kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps
 xki kf wake kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pg pull-down, limited
-* N = 3 bias units from kick: pg slews at about 25 mV/us (estimate), slow enough for the comparator's
-* 2 to 3 us decision at -40 C
+* N = 3 bias units from kick: pg slews at about 25 mV/us (estimate), slow enough for
+* the comparator's 2 to 3 us decision at -40 C
 xpl1 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl2 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl3 pl kick vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

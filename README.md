@@ -7,13 +7,13 @@ amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on tap
 17/24 of VEB, and Ahuja compensation: Cc returns through a common-gate current buffer, so
 there is no right-half-plane zero and no nulling resistor to drift over corners. It powers
 up without overshoot, from any supply ramp and after a dip, and has a power-down input
-`en` that leaves it drawing under 3 nA at every corner.
+`en` that leaves it drawing under 3 nA at every corner (run E below, extracted core).
 
 The whole circuit is built as transistors, and the core (`bgr_core`), its power-down
 switches included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
 locked row and every project row, the stretch rows aside, is met at the five corners on
 the extracted core with the start-up as a schematic, and a Python model of VREF built from block fits agrees with the
-transistors within 0.23 mV. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
+transistors within 0.23 mV (run E). The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
 user guide: how the circuit works, its block diagram and ports, what changed from the
 published circuit, the electrical characteristics, how each figure is measured, the model
 and its estimates, and the curves. What is open is listed in `signoff/pending`, with

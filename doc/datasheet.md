@@ -5,7 +5,8 @@ automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 
 1.8 V and 27 C, and drives the ADC's 5 pF reference input directly. It is not trimmed:
 at 1.62 V, every one of 800 mismatch samples over the four process corners and both
 temperature ends sits within 5 % of 0.6 V. It powers up without overshooting, and its
-power-down input `en` leaves it drawing 0.23 nA at 27 C.
+power-down input `en` leaves it drawing 0.23 nA at 27 C. These figures come from run A
+below, on the extracted core.
 
 ## How it works
 
@@ -154,7 +155,8 @@ The dip's peak at fs_hot is 0.3 mV inside its row (the design failures' note 26)
 
 ## Using it
 
-Drive `en` from 1.8 V logic on the same VDD. With `en` high the reference starts on its own
+Drive `en` from 1.8 V logic on the same VDD. The figures here are run A's (extracted core).
+With `en` high the reference starts on its own
 as VDD rises, from any ramp between 1 us and 10 ms, and VREF is within 1 % of its final
 value 100 us after the start of a 10 us ramp to 1.62 V (72 us at the slowest corner). VREF
 rises without overshoot: it peaks at 0.605 V at most on every ramp, and at 0.66 V after a
