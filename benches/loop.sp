@@ -3,7 +3,8 @@ visbgr loop: double injection between out and pg
 .include ../cells/bgr_startup.spice
 
 vsup vdd 0 {vdd}
-xcore vdd 0 out pg vref na kick bias st en bgr_core
+* trim at mid-code: trim6 high, the rest low
+xcore vdd 0 out pg vref na kick bias st en vdd 0 0 0 0 0 0 bgr_core
 xsu vdd 0 pg na kick bias st en bgr_startup
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k

@@ -1,6 +1,7 @@
 visbgr noise: VREF density at 1 kHz
 .include ../cells/visbgr.spice
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k
 vsup vdd 0 dc {vdd} ac 1

@@ -6,7 +6,9 @@ xmir vdd vddc pg na nb vref bgr_mirror
 xamp vdd vddc 0 tb inn pg kick bias en st bgr_amp
 * the known offset: the only ideal element besides the supply
 vos inn ta dc 0
-xres 0 na ta nb tb ne vref bgr_res
+xres 0 na ta nb tb ne vref r2b bgr_res
+* trim at mid-code: trim6 high, the rest low
+xtrim vdd 0 r2b vdd 0 0 0 0 0 0 bgr_trim
 xpnp 0 na ne bgr_pnp
 xsu vdd 0 pg na kick bias st en bgr_startup
 xpow vdd 0 en pg vref kick vddc bgr_power

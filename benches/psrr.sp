@@ -1,6 +1,7 @@
 visbgr psrr: supply rejection at 10 kHz and DC
 .include ../cells/visbgr.spice
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k
 * {vdd} with a 1 V AC signal; the DC point is the same as the dc bench's

@@ -2,7 +2,8 @@ visbgr rampdip: 10 ms ramp, then a supply dip
 .include ../cells/visbgr.spice
 * 10 ms ramp to {vdd}; at 10.5 ms a dip to 0.5 V with 1 us edges, held 30 us
 vsup vdd 0 pwl(0 0 10m {vdd} 10.5m {vdd} 10.501m 0.5 10.531m 0.5 10.532m {vdd})
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k
 cload vref 0 5p

@@ -5,13 +5,15 @@ visbgr ramps: 1 us and 1 ms supply ramps
 * 1 us ramp
 vfast vddf 0 pwl(0 0 1u {vdd})
 renf vddf enf 1k
-xfast vddf 0 vreff enf visbgr
+* trim at mid-code: trim6 high, the rest low
+xfast vddf 0 vreff enf vddf 0 0 0 0 0 0 visbgr
 cloadf vreff 0 5p
 
 * 1 ms ramp
 vslow vdds 0 pwl(0 0 1m {vdd})
 rens vdds ens 1k
-xslow vdds 0 vrefs ens visbgr
+* trim at mid-code: trim6 high, the rest low
+xslow vdds 0 vrefs ens vdds 0 0 0 0 0 0 visbgr
 cloads vrefs 0 5p
 
 .control

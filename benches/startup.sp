@@ -3,7 +3,8 @@ visbgr startup: 10 us ramp, 5 pF on VREF
 vsup vdd 0 pwl(0 0 10u {vdd})
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 cload vref 0 5p
 .csparam vhalf={vdd/2}
 .control

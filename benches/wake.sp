@@ -4,7 +4,8 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 * en low through power-up, then a 100 ns edge at 300 us from a 1 kOhm driver
 ven end 0 pwl(0 0 300u 0 300.1u {vdd})
 ren end en 1k
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 cload vref 0 5p
 .control
 save v(vref) i(vsup)

@@ -1,7 +1,8 @@
 visbgr yield: power-up, one mismatch sample a run
 .include ../cells/visbgr.spice
 vsup vdd 0 pwl(0 0 10u {vdd})
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 * en tied to VDD through a 1 kOhm driver
 ren vdd en 1k
 cload vref 0 5p

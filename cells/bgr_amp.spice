@@ -105,8 +105,8 @@ xn2f nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 
 xnc out vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvcp vcn pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* load, 3 units (0.8 uA at 27 C): the load mirror's density on six W = 3 fingers
+* load, 2.4 units (0.6 uA at 27 C): o1 then sits at d1, so the offset stays flat to 125 C at fs
 xp2a out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2c out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2c out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
 .ends bgr_amp

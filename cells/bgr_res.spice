@@ -1,5 +1,5 @@
 * bgr_res core resistors and tap capacitors
-.subckt bgr_res vss na ta nb tb ne vref
+.subckt bgr_res vss na ta nb tb ne vref r2b
 
 * R1A, na to tap ta to vss
 * unit res_high_po W = 0.69, L = 44 (21.2 kOhm): one size, so sheet, end and TC cancel in the ratios
@@ -56,13 +56,13 @@ xr1bb_16 r1bb_15 r1bb_16 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr1bb_17 r1bb_16 vss vss sky130_fd_pr__res_high_po_0p69 l=44
 
 * R0, nb to ne
-* 2 units and a partial piece: R1/R0 set from the drift at tt
+* 2 units and a partial piece: R1/R0 sets equal VREF at -40 and 125 C at tt
 xr0_01 nb r0_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr0_02 r0_1 r0_2 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr0_p r0_2 ne vss sky130_fd_pr__res_high_po_0p69 l=13.5
+xr0_p r0_2 ne vss sky130_fd_pr__res_high_po_0p69 l=14.68
 
-* R2, vref to vss
-* 11 units and a partial piece: VREF = 0.6 V at tt
+* R2, vref to r2b; the trim below r2b
+* 10 units and a partial piece: VREF = 0.6 V at tt with the trim at mid-code
 xr2_01 vref r2_1 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p69 l=44
@@ -73,8 +73,7 @@ xr2_07 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_08 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_09 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p69 l=44
 xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p69 l=44
-xr2_p r2_11 vss vss sky130_fd_pr__res_high_po_0p69 l=26.6
+xr2_p r2_10 r2b vss sky130_fd_pr__res_high_po_0p69 l=40.35
 
 * dummies at the array ends
 xrd1 vss vss vss sky130_fd_pr__res_high_po_0p69 l=44

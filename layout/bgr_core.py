@@ -223,14 +223,14 @@ def draw_pnp():
 R1_UNITS = 24
 R1_TOP_UNITS = 7
 R0_UNITS = 2
-R0_PARTIAL_LENGTH = 13.5
-R2_UNITS = 11
-R2_PARTIAL_LENGTH = 26.6
+R0_PARTIAL_LENGTH = 14.68
+R2_UNITS = 10
+R2_PARTIAL_LENGTH = 40.35
 UNIT_LENGTH = 44.0
 
 # R0 and R2 units in two side groups mirrored about the centre column, in chain order:
-# (columns in from the array's end, row), the left group first. R2's last unit and both
-# partial pieces are stacked in the centre column.
+# (columns in from the array's end, row), the left group first. Both partial pieces are
+# stacked in the centre column, R2's in row 0.
 R2_SLOTS = [(1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (2, 0), (2, 1), (3, 1), (3, 0)]
 R0_SLOTS = [(1, 0), (1, 1)]
 RING_SIDE = -0.91     # left side of a res_high_po ring from the unit's centre, 0.17 of li
@@ -253,10 +253,10 @@ def draw_res():
     half = 0.2                   # met2 tracks 0.4 wide, m2.2 0.14
     line_half = 0.2              # met3 drops 0.4 wide, m3.2 0.3
     bus = {"vss": 4.9, "nb": 3.9, "tb": 2.9, "ta": 1.9, "na": 0.9}   # met2 bars, m2.2 0.14
-    side = (R0_UNITS + R2_UNITS - 1) // 4      # columns in each side group
+    side = (R0_UNITS + R2_UNITS) // 4          # columns in each side group
     centre = 1 + side + R1_UNITS // 2
     last = 2 * centre                          # the right dummies' column
-    assert len(R2_SLOTS) == R2_UNITS - 1 and len(R0_SLOTS) == R0_UNITS == 2
+    assert len(R2_SLOTS) == R2_UNITS and len(R0_SLOTS) == R0_UNITS == 2
 
     def col_x(col):
         return col * pitch + 1.12
@@ -310,14 +310,13 @@ def draw_res():
         offset, row = slots[k]
         return (offset if k < len(slots) // 2 else last - offset), row_bottom[row]
 
-    for k in range(R2_UNITS - 1):
+    for k in range(R2_UNITS):
         put(f"r2_{k + 1}", "dev_res44", *slot(k, R2_SLOTS), UNIT_LENGTH, "R2")
     for k in range(R0_UNITS):
         put(f"r0_{k + 1}", "dev_res44", *slot(k, R0_SLOTS), UNIT_LENGTH, "R0")
 
-    # stack R2's last unit, R2's piece and R0's piece in the centre column
-    put(f"r2_{R2_UNITS}", "dev_res44", centre, row_bottom[0], UNIT_LENGTH, "R2")
-    put("r2_p", r2_partial, centre, top0 + 0.4, R2_PARTIAL_LENGTH, "R2")
+    # stack R2's piece and R0's piece in the centre column
+    put("r2_p", r2_partial, centre, row_bottom[0], R2_PARTIAL_LENGTH, "R2")
     r0_height = device(r0_partial).dbbox().height()
     put("r0_p", r0_partial, centre, row_bottom[1] + height - r0_height, R0_PARTIAL_LENGTH, "R0")
     assert pieces["r2_p"]["box"].top + 0.38 <= pieces["r0_p"]["box"].bottom
@@ -327,7 +326,7 @@ def draw_res():
         put(f"d{n}", "dev_res44", col, row_bottom[row], UNIT_LENGTH)
 
     # wiring helpers
-    pins = {net: [] for net in ("vss", "na", "ta", "nb", "tb", "ne", "vref")}
+    pins = {net: [] for net in ("vss", "na", "ta", "nb", "tb", "ne", "vref", "r2b")}
     bar_x = {net: [] for net in bus}
 
     def leg(piece, end, y, dx=0.0):
@@ -420,13 +419,20 @@ def draw_res():
     run("b1i", end_a["x"], end_b["x"], "vss")
     drop("vss", (end_a["x"] + end_b["x"]) / 2, tracks["b1i"])
 
-    # wire R2 from vref, across to the right group, then up the centre column to vss
+    # wire R2 from vref, across to the right group, then to its piece in the centre column
     r2_links = ["b1i", "t1i", "direct", "b0i", "pads0t", "b0i", "direct", "t1i", "direct",
-                "pads0b", "direct"]
+                "pads0b"]
     names = [f"r2_{k}" for k in range(1, R2_UNITS + 1)] + ["r2_p"]
     sides, _ = chain(names, "top", lambda k, p, q, end: r2_links[k - 1])
     enter("vref", pieces["r2_1"], sides[0][0], "t1i", x=col_x(0))
-    tie(pieces["r2_p"], sides[-1][1])
+
+    # drop r2b beside ne's drop, which runs down the centre column
+    piece = pieces["r2_p"]
+    pad, x = piece[sides[-1][1]], col_x(centre) + 0.75
+    y = snap(pad.center().y)
+    box(cell, M1, pad.left, pad.bottom, x + 0.16, pad.top)
+    via12(cell, x, y)
+    drop("r2b", x, y)
 
     # wire R0 from nb, across the gap, to its piece at the top of the centre column
     r0_links = ["mid", "pads1t"]
@@ -793,8 +799,10 @@ AMP_COLUMNS = [
                    ("rs", "kick", "pb"), ("rs", "kick", "pb"), ("vss", "kick", "pc")], "vss"),
      ("dev_n0p5l8", [("vss", "kick", "qd"), ("vss", "kick", "qo")], "vss")],
 
-    # pmos units, bias pair in the middle, the start-up's bias copy on top
-    [("dev_p2l10", [("vddc", "pb", "out"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
+    # pmos units, bias pair in the middle, the start-up's bias copy on top; the load's
+    # short finger at the bottom
+    [("dev_p0p8l10", [("vddc", "pb", "out")], "vdd"),
+     ("dev_p2l10", [("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
                     ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "vcn"),
                     ("vddc", "pb", "pb"), ("vddc", "pb", "kick"),
                     ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
@@ -925,10 +933,256 @@ def draw_power():
     return cell, pins
 
 
+# output trim
+# Ports and tracks of the trim block; the pin inverters' outputs tb reach the shunts'
+# gates through the channel.
+BITS = range(6, -1, -1)
+TRIM_PINS = ["r2b", "vss", "vdd"] + [f"trim{k}" for k in BITS]
+TRIM_TRACKS = TRIM_PINS + [f"tb{k}" for k in BITS]
+TRIM_COLUMNS = [
+    # pin inverters' PMOS
+    [("dev_p0p42l0p5", [("vdd", f"trim{k}", f"tb{k}") for k in BITS], "vdd")],
+
+    # keepers, pin inverters' NMOS on top; the wide keepers first, so that the rails clear
+    # their strips
+    [("dev_n0p42l8", [("vss", f"tb{k}", f"trim{k}") for k in BITS], "vss"),
+     ("dev_n0p42l0p5", [("vss", f"trim{k}", f"tb{k}") for k in BITS], "vss")],
+]
+
+# Units left to right, each (name, top net, bottom net); the dummies at the row ends. Bit 3's
+# two units stand side by side in parallel.
+TRIM_ROW = [("ud1", "vss", "vss"), ("u6a", "r2b", "s6a"), ("u6b", "s6b", "s6a"),
+            ("u6c", "s6b", "s6c"), ("u6d", "s5", "s6c"), ("u5a", "s5", "s5a"),
+            ("u5b", "s4", "s5a"), ("u4a", "s4", "s3"), ("u3a", "s2", "s3"), ("u3b", "s2", "s3"),
+            ("ud2", "vss", "vss")]
+
+# shunt nodes from vss up: shunt k lies between node k and node k + 1
+TRIM_NODES = ["vss", "s0", "s1", "s2", "s3", "s4", "s5", "r2b"]
+
+
+def pad_vias(cell, pad, upper):
+    """An array of via1 over a met1 pad, met2 over them, and via2 to met3 if upper."""
+    nx = max(1, int((pad.width() - 0.32) / 0.4) + 1)
+    ny = max(1, int((pad.height() - 0.32) / 0.4) + 1)
+    x0 = pad.center().x - (nx - 1) * 0.2
+    y0 = pad.center().y - (ny - 1) * 0.2
+    box(cell, M2, pad.left, pad.bottom, pad.right, pad.top)
+    for i in range(nx):
+        for j in range(ny):
+            square(cell, VIA1, x0 + 0.4 * i, y0 + 0.4 * j, 0.15)
+    if upper:
+        # via2 0.2 at 0.5 pitch, met2 enclosure 0.085 and met3 0.065
+        mx = max(1, int((pad.width() - 0.4) / 0.5) + 1)
+        my = max(1, int((pad.height() - 0.4) / 0.5) + 1)
+        x0 = pad.center().x - (mx - 1) * 0.25
+        y0 = pad.center().y - (my - 1) * 0.25
+        box(cell, M3, pad.left, pad.bottom, pad.right, pad.top)
+        for i in range(mx):
+            for j in range(my):
+                square(cell, VIA2, x0 + 0.5 * i, y0 + 0.5 * j, 0.2)
+
+
+def m1_pads(name, t):
+    """Met1 pads of a resistor device placed by t, bottom first."""
+    return sorted((s.dbbox().transformed(t) for s in device(name).shapes(M1).each()),
+                  key=lambda b: b.bottom)
+
+
+def draw_trim():
+    cell = ly.create_cell("bgr_trim")
+    channel = Channel(cell, TRIM_TRACKS)
+    base, connect = channel.base, channel.connect
+    pins, left = channel.pins(TRIM_PINS)
+    right = channel.columns(left, TRIM_COLUMNS)
+
+    # place the shunt column right of the gate rails, shunt 0 at the bottom
+    shunt = "dev_n5l0p15f20"
+    pr = boundary(shunt)
+    r2b_x = right + 0.6
+    gate_x = {k: right + 1.2 + 0.6 * (6 - k) for k in range(7)}
+    xs = snap(gate_x[0] + 0.6 - pr.left)
+    y0 = snap(base + 0.5 - pr.bottom)
+    shunt_y = [y0 + k * pr.height() for k in range(7)]
+    for k, y in enumerate(shunt_y):
+        t = db.DCplxTrans(1, 0, False, xs, y)
+        cell.insert(db.DCellInstArray(device(shunt).cell_index(), t))
+        metal = db.Region(device(shunt).begin_shapes_rec(M1)).merged()
+        strips = sorted((p.bbox().to_dtype(ly.dbu).transformed(t) for p in metal.each()
+                         if p.bbox().height() * ly.dbu > 4.0), key=lambda b: b.center().x)
+        assert len(strips) == 21, len(strips)
+
+        # even strips down to node k, odd ones up to node k + 1
+        for j, strip in enumerate(strips):
+            x = strip.center().x
+            rows = (-2.1, -1.7, -1.3, -0.9, -0.5) if j % 2 == 0 else (0.5, 0.9, 1.3, 1.7, 2.1)
+            box(cell, M1, x - 0.145, y + rows[0] - 0.16, x + 0.145, y + rows[-1] + 0.16)
+            for r in rows:
+                square(cell, VIA1, x, y + r, 0.15)
+
+        # join the gate contacts above and below the fingers, left side bar between
+        box(cell, M1, xs - 5.40, y + 2.66, xs + 4.705, y + 2.89)
+        box(cell, M1, xs - 5.40, y - 2.89, xs + 4.705, y - 2.66)
+        box(cell, M1, xs - 5.40, y - 2.89, xs - 5.115, y + 2.89)
+
+        # take the gate to its tb rail in met1
+        x = gate_x[k]
+        box(cell, M1, x, y - 0.16, xs - 5.26, y + 0.16)
+        via12(cell, x, y)
+        connect(f"tb{k}", x, y)
+
+    # node regions in met2, one across each pair of facing halves
+    node_box = {}
+    for n, net in enumerate(TRIM_NODES):
+        lo = shunt_y[n - 1] + 0.34 if n > 0 else shunt_y[0] - 2.26
+        hi = shunt_y[n] - 0.34 if n < 7 else shunt_y[6] + 2.26
+        node_box[net] = db.DBox(xs - 4.95, lo, xs + 4.95, hi)
+        box(cell, M2, xs - 4.95, lo, xs + 4.95, hi)
+
+    # tie shunt 0's source to the vss track
+    for dx in (-4.0, -2.0, 0.0, 2.0, 4.0):
+        connect("vss", xs + dx, shunt_y[0] - 1.3)
+
+    # place the fine pieces right of the shunts: bit 0's and bit 2's in one column, bit 1's
+    # outside it, each pad level with its node's region
+    fine = {0: "dev_fine3p22", 1: "dev_fine7p58", 2: "dev_fine16p3"}
+    half = device(fine[0]).dbbox().width() / 2
+    col_a = snap(xs + device(shunt).dbbox().right + 0.4 + half)
+    col_b = snap(col_a + 2 * half + 0.4)
+    bottom_pad = {0: shunt_y[0] - 1.3, 1: shunt_y[0] + 2.5}
+
+    def put_fine(k, x, y_bottom):
+        dev = device(fine[k]).dbbox()
+        pads = m1_pads(fine[k], db.DCplxTrans())
+        t = db.DCplxTrans(1, 0, False, x, snap(y_bottom - pads[0].center().y))
+        cell.insert(db.DCellInstArray(device(fine[k]).cell_index(), t))
+        return [p.transformed(t) for p in pads], dev.transformed(t)
+
+    pads0, box0 = put_fine(0, col_a, bottom_pad[0])
+    pads1, box1 = put_fine(1, col_b, bottom_pad[1])
+    pads2, box2 = put_fine(2, col_a, pads1[1].center().y)
+    assert box2.bottom >= box0.top + 0.4, (box0, box2)
+
+    # strap each pad to its node's region in met2
+    def strap(pad, net):
+        pad_vias(cell, pad, False)
+        y = pad.center().y
+        region = node_box[net]
+        assert region.bottom + 0.5 <= y <= region.top - 0.5, (net, y, region)
+        box(cell, M2, region.right - 0.5, y - 0.8, pad.right, y + 0.8)
+
+    strap(pads0[0], "vss")
+    strap(pads0[1], "s0")
+    strap(pads1[0], "s0")
+    strap(pads1[1], "s1")
+    strap(pads2[0], "s1")
+    pad_vias(cell, pads2[1], True)
+
+    # place the unit row on top, right-aligned, with a band for the taps below it
+    unit = "dev_res2p85"
+    ub = device(unit).dbbox()
+    upads = m1_pads(unit, db.DCplxTrans())
+    pitch = ub.width() + 0.38           # psd.2 0.38 between the units' implants
+    width = max(col_b + half, left + len(TRIM_ROW) * pitch)
+    band = shunt_y[6] + pr.top + 0.5
+    lanes = {"r2b": r2b_x, "s5": xs - 2.7, "s4": xs - 0.9, "s3": xs + 0.9, "s2": xs + 2.7}
+    row_y = snap(band + 1.2 * len(lanes) + 1.0 - ub.bottom)
+    unit_x = [snap(width - ub.right - (len(TRIM_ROW) - 1 - i) * pitch)
+              for i in range(len(TRIM_ROW))]
+    top_pad, bottom_pad = {}, {}
+    for i, (name, top, bottom) in enumerate(TRIM_ROW):
+        t = db.DCplxTrans(1, 0, False, unit_x[i], row_y)
+        cell.insert(db.DCellInstArray(device(unit).cell_index(), t))
+        bottom_pad[name], top_pad[name] = (p.transformed(t) for p in upads)
+
+    # link neighbours sharing a net, pad to pad in met1
+    for (a, a_top, a_bottom), (b, b_top, b_bottom) in zip(TRIM_ROW, TRIM_ROW[1:]):
+        for pads, net_a, net_b in ((top_pad, a_top, b_top), (bottom_pad, a_bottom, b_bottom)):
+            if net_a == net_b and net_a != "vss":
+                p, q = pads[a], pads[b]
+                box(cell, M1, p.left, p.bottom, q.right, p.top)
+
+    # tie each dummy's pads to its own ring's left side (mcon on the ring's li)
+    ring_side = -1.99
+    for i, (name, top, bottom) in enumerate(TRIM_ROW):
+        x = unit_x[i] + ring_side
+        y1, y2 = bottom_pad[name].bottom + 0.3, top_pad[name].top - 0.3
+        if top == "vss":
+            ring_strap(cell, x, y1 - 0.3, y2 + 0.3, [(y1, y2)])
+            for pad in (top_pad[name], bottom_pad[name]):
+                box(cell, M1, x - 0.145, pad.bottom, pad.right, pad.top)
+
+    # taps: where each node meets the row, on a pad or the link's middle
+    def middle(pads, a, b):
+        return (pads[a].center().x + pads[b].center().x) / 2
+
+    taps = {"r2b": (top_pad["u6a"].center().x, top_pad["u6a"]),
+            "s5": (middle(top_pad, "u6d", "u5a"), top_pad["u6d"]),
+            "s4": (middle(top_pad, "u5b", "u4a"), top_pad["u5b"]),
+            "s3": (middle(bottom_pad, "u4a", "u3a"), bottom_pad["u4a"]),
+            "s2": (middle(top_pad, "u3a", "u3b"), top_pad["u3a"])}
+
+    # Order the taps' jogs in the band so that no met3 jog crosses another net's riser: a
+    # jog that passes a riser standing above the band lies above that riser's foot.
+    def span(net):
+        return sorted((taps[net][0], lanes[net]))
+
+    below = {net: set() for net in lanes}
+    for a in lanes:
+        lo, hi = span(a)
+        for b in lanes:
+            if a != b and lo - 0.7 < taps[b][0] < hi + 0.7:
+                below[b].add(a)          # b's riser stands above a's jog
+            if a != b and lo - 0.7 < lanes[b] < hi + 0.7:
+                below[a].add(b)          # b's lane hangs below a's jog
+    order = []
+    while below:
+        free = sorted(net for net, under in below.items() if not under - set(order))
+        if not free:
+            sys.exit(f"bgr_trim layout: tap jogs cross, {below}")
+        order.append(free[0])
+        del below[free[0]]
+    jog_y = {net: band + 0.6 + 1.2 * k for k, net in enumerate(order)}
+
+    # each tap: via stack on its pad, riser to its jog, lane down to its node
+    for net, (x, pad) in taps.items():
+        spot = db.DBox(x - 0.6, pad.bottom, x + 0.6, pad.top)
+        box(cell, M1, spot.left, spot.bottom, spot.right, spot.top)
+        pad_vias(cell, spot, True)
+        y, lane = jog_y[net], lanes[net]
+        box(cell, M3, x - 0.4, y - 0.4, x + 0.4, pad.center().y)
+        box(cell, M3, min(x, lane) - 0.4, y - 0.4, max(x, lane) + 0.4, y + 0.4)
+        if net == "r2b":
+            continue
+        region = node_box[net]
+        land = (region.bottom + region.top) / 2
+        box(cell, M3, lane - 0.4, land, lane + 0.4, y + 0.4)
+        via23(cell, lane, land)
+
+    # r2b: its lane to shunt 6's drain region, then down to the r2b track
+    y = (node_box["r2b"].bottom + node_box["r2b"].top) / 2
+    box(cell, M3, r2b_x - 0.4, base - 1.0, r2b_x + 0.4, jog_y["r2b"] + 0.4)
+    box(cell, M3, r2b_x - 0.4, y - 0.3, xs - 4.4, y + 0.3)
+    via23(cell, xs - 4.4, y)
+    via23(cell, r2b_x, base - 1.0)
+    connect("r2b", r2b_x, base - 1.0)
+
+    # bit 2's top pad onto the s2 lane
+    pad = pads2[1]
+    y = pad.center().y
+    box(cell, M3, lanes["s2"] - 0.4, y - 0.4, pad.right, y + 0.4)
+
+    channel.draw()
+    size = cell.dbbox()
+    print(f"bgr_trim: {size.width():.2f} x {size.height():.2f} um")
+    return cell, pins
+
+
 # the core's ports and channel tracks from the blocks down: each tap runs between the other
 # tap and its own side's node, and out between the supplies, clear of both taps
-CORE_PORTS = ("vdd", "vss", "out", "pg", "vref", "na", "kick", "bias", "hold", "en")
-CORE_TRACKS = ("ne", "nb", "tb", "ta", "na", "vref", "pg", "kick", "bias", "hold", "en", "vddc",
+CORE_PORTS = ("vdd", "vss", "out", "pg", "vref", "na", "kick", "bias", "hold", "en",
+              "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+CORE_TRACKS = ("trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "r2b",
+               "ne", "nb", "tb", "ta", "na", "vref", "pg", "kick", "bias", "hold", "en", "vddc",
                "vdd", "out", "vss")
 
 
@@ -940,13 +1194,16 @@ def draw_core():
     ports, order = CORE_PORTS, CORE_TRACKS
     wide = {"vdd": 1.0, "vss": 1.0, "vddc": 1.0}    # others 0.5, m2.1 0.14
     space = 0.5                        # m2.2 0.14
+
+    # The trim pins carry no current, so their tracks are narrow and close.
+    narrow = {f"trim{k}" for k in BITS}
     gap = 3.0                          # nwell.2a 1.27, clear of the tap rings
     tracks = {}
     y = 0.0
     for net in reversed(order):
-        width = wide.get(net, 0.5)
+        width = 0.3 if net in narrow else wide.get(net, 0.5)
         tracks[net] = (y, y + width)
-        y += width + space
+        y += width + (0.3 if net in narrow else space)
     base = y + 0.5
 
     # place the blocks in a row on the channel, a stacked one on its block's left part
@@ -1014,10 +1271,10 @@ def draw_core():
 # block added here drops its bottom-edge pins to CORE_TRACKS. The power switches stand on
 # the pnp array, far lower than the resistors, with their pins left of its ne and na drops.
 STACK_INSET = 1.5
-CORE_BLOCKS = [(draw_pnp, {}, None), (draw_res, {}, None), (draw_mirror, {}, None),
+CORE_BLOCKS = [(draw_pnp, {}, None), (draw_trim, {}, None), (draw_res, {}, None), (draw_mirror, {}, None),
                (draw_amp, {"inp": "tb", "inn": "ta"}, None), (draw_power, {}, "bgr_pnp")]
 
-BLOCKS = {"pnp": draw_pnp, "res": draw_res, "mirror": draw_mirror, "power": draw_power,
+BLOCKS = {"pnp": draw_pnp, "trim": draw_trim, "res": draw_res, "mirror": draw_mirror, "power": draw_power,
           "amp": draw_amp, "core": draw_core}
 
 if __name__ == "__main__":

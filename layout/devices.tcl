@@ -37,6 +37,7 @@ mk dev_mim44 sky130_fd_pr__cap_mim_m3_1 {w 44 l 44}
 # amplifier
 mk dev_n8l8 sky130_fd_pr__nfet_01v8_lvt {w 8 l 8 nf 1 viagb 100}
 mk dev_p2l10 sky130_fd_pr__pfet_01v8_lvt {w 2 l 10 nf 1 viagb 100}
+mk dev_p0p8l10 sky130_fd_pr__pfet_01v8_lvt {w 0.8 l 10 nf 1 viagb 100}
 mk dev_p1l20 sky130_fd_pr__pfet_01v8_lvt {w 1 l 20 nf 1 viagb 100}
 mk dev_p12l20 sky130_fd_pr__pfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
 mk dev_n12l20 sky130_fd_pr__nfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
@@ -58,5 +59,12 @@ mk dev_p1l0p5 sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 viagb 100}
 mk dev_n0p42l0p5 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 viagb 100}
 mk dev_n1l0p5 sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100}
 mk dev_n0p42l8 sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 viagb 100}
+
+# output trim: units, fine pieces, shunts (w is one finger's)
+mk dev_res2p85 sky130_fd_pr__res_high_po_2p85 {w 2.85 l 33.41}
+mk dev_fine16p3 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 16.30}
+mk dev_fine7p58 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 7.58}
+mk dev_fine3p22 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.22}
+mk dev_n5l0p15f20 sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 20}
 
 quit -noprompt

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from wrdata import read_table  # noqa: E402
 
 PNP_DEGREE = 3          # VEB against ln(I), per temperature
-MIRROR_DEGREE = 2       # ln(I) against drain voltage, per temperature
+MIRROR_DEGREE = 4       # ln(I) against drain voltage, per temperature
 RES_TNOM = 30.0         # C, the kit's tnom for res_high_po
 MIN_SAMPLES = 10        # mismatch samples a sigma needs
 OFFSET_LIMIT = 0.02     # V; beyond it the amplifier did not balance
@@ -92,6 +92,75 @@ def fit_resistors(path, lengths, current=1e-6):
     return fits
 
 
+PIECE_RESIDUAL = 1e-4   # relative; R against L is a straight line in the kit's model
+
+
+def _quadratic_tc(temps, values):
+    """(value at 30 C, tc1, tc2) of a quadratic in (T - 30 C)."""
+    c2, c1, c0 = np.polyfit(np.asarray(temps) - RES_TNOM, values, 2)
+    return c0, c1 / c0, c2 / c0
+
+
+def fit_pieces(path, pieces, current=1e-6):
+    """Head (ohm) and body (ohm per um) of each width, each as (value at 30 C, tc1, tc2).
+
+    pieces lists (width, length) in the file's column order, at least three lengths of
+    each width; R = head + body * L is fitted at each temperature.
+    """
+    rows = _table(path, 1 + len(pieces), "temperature, then one voltage per piece")
+    _rising(path, rows[:, 0], "temperature")
+    if len(rows) < 3:
+        raise FitError(f"{path}: {len(rows)} temperatures, a quadratic needs 3")
+    temps = rows[:, 0]
+    resistance = rows[:, 1:] / current
+    if np.any(resistance <= 0):
+        raise FitError(f"{path}: a trim piece's resistance is not positive")
+    fits = {}
+    for width in sorted({w for w, _ in pieces}):
+        columns = [k for k, (w, _) in enumerate(pieces) if w == width]
+        lengths = np.array([pieces[k][1] for k in columns])
+        if len(set(lengths)) < 3:
+            raise FitError(f"{path}: width {width} needs three lengths to separate head and body")
+        heads, bodies = [], []
+        for row in resistance[:, columns]:
+            body, head = np.polyfit(lengths, row, 1)
+            worst = np.max(np.abs(head + body * lengths - row) / row)
+            if worst > PIECE_RESIDUAL:
+                raise FitError(f"{path}: width {width} departs {worst:.2e} from a straight line in length: "
+                               f"a column out of order")
+            heads.append(head)
+            bodies.append(body)
+        if np.min(heads) <= 0 or np.min(bodies) <= 0:
+            raise FitError(f"{path}: width {width} has a head or body that is not positive")
+        fits[width] = {"head": _quadratic_tc(temps, heads), "body": _quadratic_tc(temps, bodies)}
+    return fits
+
+
+ON_LIMIT = 1e3          # ohm; above it the switch did not turn on
+OFF_RATIO = 1e3         # the off state at least this many times the on state
+
+
+def fit_shunt(path, supplies, temps, current, off_drain):
+    """The switch's on-resistance per supply and its off-resistance, per temperature (ohm).
+
+    The file holds temperature, the drain voltage with the gate at each supply (a fixed
+    current in), then the current of the off switch's drain source.
+    """
+    rows = _table(path, 2 + len(supplies), "temperature, one drain voltage per supply, off current")
+    _sweep(path, rows, temps)
+    on = {vdd: rows[:, 1 + k] / current for k, vdd in enumerate(supplies)}
+    for vdd, values in on.items():
+        if np.any(values <= 0) or np.any(values > ON_LIMIT):
+            raise FitError(f"{path}: an on-resistance of {np.max(values):.3g} ohm at {vdd:g} V: the switch is not on")
+    leak = np.abs(rows[:, -1])
+    if np.any(leak <= 0):
+        raise FitError(f"{path}: the off switch carries no current at all")
+    off = off_drain / leak
+    if np.any(off < OFF_RATIO * max(np.max(v) for v in on.values())):
+        raise FitError(f"{path}: an off-resistance of {np.min(off):.3g} ohm: the switch is not off")
+    return on, off
+
+
 # mirror
 def fit_mirror(path, temp_count, drain=0.6):
     """Temperatures' pg and per-temperature coefficients of ln(I3 / I3 at `drain`).
@@ -164,6 +233,20 @@ def read_vref(path, temps):
     return rows[:, 1]
 
 
+def read_codes(path, temp, codes):
+    """VREF (V) of the transistors at each trim code, from rows of temperature, code and VREF."""
+    rows = _table(path, 3, "temperature, code, VREF")
+    if len(rows) != codes:
+        raise FitError(f"{path}: {len(rows)} codes, expected {codes}")
+    if np.any(np.abs(rows[:, 0] - temp) > 1e-3):
+        raise FitError(f"{path}: a row is not at the run's {temp:g} C")
+    if np.any(rows[:, 1] != np.arange(codes)):
+        raise FitError(f"{path}: the codes are not 0 to {codes - 1} in order")
+    if np.any(rows[:, 2] <= 0.1) or np.any(rows[:, 2] >= 1.0):
+        raise FitError(f"{path}: a VREF outside 0.1 to 1 V: the core did not run")
+    return rows[:, 2]
+
+
 def worst_error(model, transistors):
     """Largest |model - transistors| and the index where it falls."""
     model = np.asarray(model, dtype=float)
@@ -177,15 +260,16 @@ def worst_error(model, transistors):
 
 # mismatch samples
 MISMATCH_COLUMNS = ("temperature, inp, inn, out, level, I(M3), I(M2), four units, "
-                    "R0 piece, R2 piece, four pnp")
+                    "R0 piece, R2 piece, four pnp, two trim units, three fine trim pieces")
 
 
 def read_mismatch(path, temps):
     """One seeded sample of every block, per temperature."""
-    rows = _table(path, 17, MISMATCH_COLUMNS)
+    rows = _table(path, 22, MISMATCH_COLUMNS)
     _sweep(path, rows, temps)
     return {"vos": _balanced(path, rows[:, 1] - rows[:, 2]), "m3": rows[:, 5], "m2": rows[:, 6], "units": rows[:, 7:11],
-            "r0_piece": rows[:, 11], "r2_piece": rows[:, 12], "veb": rows[:, 13:17]}
+            "r0_piece": rows[:, 11], "r2_piece": rows[:, 12], "veb": rows[:, 13:17],
+            "trim_units": rows[:, 17:19], "trim_fine": rows[:, 19:22]}
 
 
 def fit_mismatch(samples, temps):
@@ -213,6 +297,9 @@ def fit_mismatch(samples, temps):
     sigmas["unit"] = fit_sigma(relative(stack("units")[:, 0].ravel()), "whole resistor unit")
     sigmas["r0_piece"] = fit_sigma(relative(stack("r0_piece")[:, 0]), "R0 piece")
     sigmas["r2_piece"] = fit_sigma(relative(stack("r2_piece")[:, 0]), "R2 piece")
+    sigmas["trim_unit"] = fit_sigma(relative(stack("trim_units")[:, 0]).ravel(), "trim unit")
+    fine = relative(stack("trim_fine")[:, 0])
+    sigmas["trim_fine"] = [fit_sigma(fine[:, k], f"fine trim piece {k}") for k in range(fine.shape[1])]
     return sigmas
 
 

@@ -11,12 +11,28 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import core  # noqa: E402
 import fits  # noqa: E402
+import trim  # noqa: E402
 from fits import FitError  # noqa: E402
 
 TEMPS = np.arange(34) * 5.0 - 40
 R_UNIT = 20e3                   # ohm, ideal unit with no temperature coefficient
 VEB_27 = 0.68                   # V at 1 uA and 27 C
 VEB_SLOPE = -1.9e-3             # V/K at 1 uA
+TRIM_UNIT = 0.18 * R_UNIT       # ohm, one 2p85 unit: bit 6 is four of them, about 64 steps
+
+
+TRIM_STEP = TRIM_UNIT / 16     # ohm
+
+
+def ideal_trim():
+    """Flat trim pieces and a switch of no on-resistance and no leakage. The 2p85 unit has
+    no head; the 5p73 head and body make the drawn lengths exactly 4, 2 and 1 steps."""
+    flat = (0.0, 0.0, 0.0)
+    fine_body = 2 * TRIM_STEP / (trim.FINE_LENGTHS[2] - trim.FINE_LENGTHS[1])
+    fine_head = 4 * TRIM_STEP - fine_body * trim.FINE_LENGTHS[2]
+    pieces = {trim.UNIT_WIDTH: {"head": flat, "body": (TRIM_UNIT / trim.UNIT_LENGTH, 0.0, 0.0)},
+              trim.FINE_WIDTH: {"head": (fine_head, 0.0, 0.0), "body": (fine_body, 0.0, 0.0)}}
+    return trim.TrimFits(pieces, TEMPS, np.zeros(len(TEMPS)), np.full(len(TEMPS), 1e30))
 
 
 def ideal_fits(offset=0.0):
@@ -29,13 +45,13 @@ def ideal_fits(offset=0.0):
                core.R0_PIECE_LENGTH: (R_UNIT * 0.3, 0.0, 0.0),
                core.R2_PIECE_LENGTH: (R_UNIT * 0.6, 0.0, 0.0)}
     return core.Fits(TEMPS, pnp, lengths, TEMPS, np.zeros((len(TEMPS), 3)),
-                     TEMPS, np.full(len(TEMPS), offset))
+                     TEMPS, np.full(len(TEMPS), offset), ideal_trim())
 
 
 def ideal_values():
     r1 = R_UNIT * (core.R1_TOP_UNITS + core.R1_BOTTOM_UNITS)
     r0 = R_UNIT * (core.R0_UNITS + 0.3)
-    r2 = R_UNIT * (core.R2_UNITS + 0.6)
+    r2 = R_UNIT * (core.R2_UNITS + 0.6) + 4 * TRIM_UNIT
     return r1, r0, r2
 
 
@@ -257,7 +273,8 @@ def test_mismatch_all_equal():
     print("thirty identical block samples")
     sample = {"vos": np.array([-2e-4, -3e-4]), "m2": np.array([2.3e-6] * 2), "m3": np.array([2.3e-6] * 2),
               "units": np.full((2, 4), 0.021), "r0_piece": np.array([0.0069] * 2),
-              "r2_piece": np.array([0.0125] * 2), "veb": np.full((2, 4), 0.7)}
+              "r2_piece": np.array([0.0125] * 2), "veb": np.full((2, 4), 0.7),
+              "trim_units": np.full((2, 2), 0.0039), "trim_fine": np.full((2, 3), 0.001)}
     with pytest.raises(FitError, match="sigma of zero"):
         fits.fit_mismatch([sample] * 30, [-40.0, 125.0])
 
@@ -289,7 +306,7 @@ def test_random_dies_offset_only():
     # with the amplifier's offset the only error, VREF's sigma is the offset gain times its sigma
     print("5000 dies with offset alone")
     sigmas = {"vos": [1e-3, 1e-3], "unit": 0.0, "r0_piece": 0.0, "r2_piece": 0.0,
-              "pnp": [0.0, 0.0], "mirror": [0.0, 0.0]}
+              "pnp": [0.0, 0.0], "mirror": [0.0, 0.0], "trim_unit": 0.0, "trim_fine": [0.0, 0.0, 0.0]}
     dies = bench.random_dies(sigmas, 0, 5000, np.random.default_rng(1))
     vref = core.solve(ideal_fits(), -40.0, dies)["vref"]
     gain = bench.sensitivities(ideal_fits(), -40.0)["vos"]
@@ -311,14 +328,17 @@ def test_unit_errors_counted():
 
 # resistor array gradient
 def test_gradient_on_r2_alone_scales_vref():
-    # R2 alone 10 um above the centre: VREF grows by exactly R2's own error
+    # R2 alone 10 um above the centre: VREF grows by the error of R2's part in the array;
+    # the trim lies outside it
     print("gradient on R2 alone")
     centroids = {"r1": (0.0, 0.0), "r0": (0.0, 0.0), "r2": (0.0, 10.0)}
     across = 1e-2
     shift_x, shift_y = core.gradient_shift(ideal_fits(), 27.0, across, centroids)
     vref = core.solve(ideal_fits(), 27.0)["vref"]
+    r1, r0, r2 = ideal_values()
+    share = R_UNIT * (core.R2_UNITS + 0.6) / r2
     assert shift_x == pytest.approx(0.0, abs=1e-12)
-    assert shift_y == pytest.approx(vref * across * 10.0 / core.ARRAY_SIZE[1], rel=1e-6)
+    assert shift_y == pytest.approx(vref * across * 10.0 / core.ARRAY_SIZE[1] * share, rel=1e-6)
 
 
 def test_gradient_on_r0_lowers_vref():

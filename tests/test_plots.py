@@ -51,6 +51,13 @@ def write_loop(folder, t):
     (folder / "vref_op.dat").write_text("v(vref) = 6.000000e-01\n")
 
 
+def write_trim(folder, step):
+    """The trim map bench's operating points: VREF = 0.6 V (1 + step (code - 64)) at each temperature."""
+    codes = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+    vref = [0.6 * (1 + step * (code - 64)) for _ in range(3) for code in codes]
+    write_columns(folder / "trimmap.dat", [vref, vref])
+
+
 def make_run(root, margins=(2.0, 1.5), model=True):
     """A spec folder with corners aa and zz; margins are the two loops' DC gains."""
     rng = np.random.default_rng(7)
@@ -70,6 +77,7 @@ def make_run(root, margins=(2.0, 1.5), model=True):
                           [rng.normal(0.6, 0.008, 5000), rng.normal(0.6, 0.008, 5000)])
             write_columns(root / "model" / corner / "model.dat",
                           [TEMPS, 0.6 + 0 * TEMPS, 0.6 + (k + 1) * 1e-4 + 0 * TEMPS])
+            write_trim(root / "trimmap" / corner, 1e-3 * (1 + 0.1 * k))
     return root
 
 
@@ -168,3 +176,19 @@ def test_complete_run_writes_every_png(tmp_path, capsys, model):
         assert png_size(path) == (640, 420)
     assert ("model estimate not found" in output.out) == (not model)
     assert (out / "model_agreement.png").exists() == model
+    assert (out / "trim_map.png").exists() == model
+
+
+def test_trim_error_from_ideal():
+    # a map 10 % steep reads 6.4 steps of error at code 0 and -6.3 at code 127
+    codes = np.array(plots.TRIM_CODES)
+    vref = 0.6 * (1 + 1.1e-3 * (codes - 64))
+    error = (vref / vref[plots.TRIM_CODES.index(64)] - 1) / plots.TRIM_STEP - (codes - 64)
+    assert error[0] == pytest.approx(-6.4) and error[-1] == pytest.approx(6.3)
+
+
+def test_garbled_trim_map_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "spec")
+    (run / "trimmap" / "aa" / "trimmap.dat").write_text("0.6 0.6\n")
+    code, output = draw(run, tmp_path / "out", capsys)
+    assert code == 1 and "operating points" in output.err

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loop_pm  # noqa: E402
 from drift_tc import SweepError, read_sweep  # noqa: E402
+from trimmap import CODES as TRIM_CODES, TEMPS as TRIM_TEMPS, MapError, read_map  # noqa: E402
 from settle import TraceError, read_trace  # noqa: E402
 from wrdata import read_table, read_value  # noqa: E402
 
@@ -36,7 +37,8 @@ class PlotError(Exception):
     """A run's data is missing or cannot be read."""
 
 
-READ_ERRORS = (PlotError, loop_pm.LoopError, SweepError, TraceError, OSError)
+READ_ERRORS = (PlotError, loop_pm.LoopError, SweepError, TraceError, MapError, OSError)
+TRIM_STEP = 1e-3               # the designed step, of mid-code VREF
 
 
 # --- reading ----------------------------------------------------------------------------------
@@ -150,6 +152,16 @@ def read_agreement(run):
     return curves
 
 
+def read_trim(run):
+    """Per corner: VREF at the trim map's codes, one row per temperature, or {} with no trimmap folder."""
+    if not os.path.isdir(os.path.join(run, "trimmap")):
+        print("plots: no trimmap folder: trim_map.png not drawn")
+        return {}
+    maps = {name: read_map(os.path.join(path, "trimmap.dat")) for name, path in run_folders(run, "trimmap")}
+    print(f"plots: trim map: {', '.join(maps)}")
+    return maps
+
+
 def read_run(run):
     """Every curve of the run, read and checked before anything is drawn."""
     if not os.path.isdir(run):
@@ -174,6 +186,7 @@ def read_run(run):
         print(f"plots: yield {corner} {temp:g} C {vdd:g} V: {len(values)} samples")
     data["model"] = read_model(run, sorted({key[0] for key in data["yield"]}))
     data["agreement"] = read_agreement(run)
+    data["trim"] = read_trim(run)
     return data
 
 
@@ -234,6 +247,28 @@ def draw_agreement(data, styles):
     ax.set_ylim(-2.5, 2.5)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
+    return fig
+
+
+def draw_trim(data, styles):
+    fig, (left, right) = new_figure(1, 2)
+    codes = np.array(TRIM_CODES)
+    room = TRIM_TEMPS.index(27)
+    mid = TRIM_CODES.index(64)
+    for name, vref in data["trim"].items():
+        left.plot(codes, vref[room] * 1e3, marker=".", **styles.get(name, {}), label=name)
+        for t, temp in enumerate(TRIM_TEMPS):
+            error = (vref[t] / vref[t, mid] - 1) / TRIM_STEP - (codes - 64)
+            right.plot(codes, error, marker=".", **styles.get(name, {}), label=name if t == room else None)
+    left.set_xlabel("code")
+    left.set_ylabel("VREF at 27 C (mV)")
+    left.set_title("Trim map", fontsize=10)
+    right.set_xlabel("code")
+    right.set_ylabel("error from 0.1 % a code (steps)")
+    right.set_title("Map less the ideal, -40, 27, 125 C", fontsize=10)
+    for ax in (left, right):
+        ax.grid(True, alpha=0.3)
+    left.legend(fontsize=7)
     return fig
 
 
@@ -371,6 +406,8 @@ def main(argv):
             save(draw_agreement(data, styles), args.out, "model_agreement.png", args.label)
         else:
             print("plots: no model folder: model_agreement.png not drawn")
+        if data["trim"]:
+            save(draw_trim(data, styles), args.out, "trim_map.png", args.label)
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

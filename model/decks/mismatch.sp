@@ -33,6 +33,18 @@ iu4 0 u4 dc 1u
 ia 0 a dc 1u
 ib 0 b dc 1u
 
+* trim: two 2p85 units and the three 5p73 pieces, bit 2 first
+xt1 t1 0 0 sky130_fd_pr__res_high_po_2p85 l={trim_unit_length}
+xt2 t2 0 0 sky130_fd_pr__res_high_po_2p85 l={trim_unit_length}
+xt3 t3 0 0 sky130_fd_pr__res_high_po_5p73 l={fine1}
+xt4 t4 0 0 sky130_fd_pr__res_high_po_5p73 l={fine2}
+xt5 t5 0 0 sky130_fd_pr__res_high_po_5p73 l={fine3}
+it1 0 t1 dc 1u
+it2 0 t2 dc 1u
+it3 0 t3 dc 1u
+it4 0 t4 dc 1u
+it5 0 t5 dc 1u
+
 * pnp units at Q1's current
 xq1 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -43,9 +55,13 @@ ie2 0 e2 dc {pnp_current}
 ie3 0 e3 dc {pnp_current}
 ie4 0 e4 dc {pnp_current}
 
+* one sample, so one die, at each temperature
 .control
 set wr_singlescale
-dc temp {temps}
-wrdata {out}.dat v(inp) v(inn) v(out) v(lvl) i(vd3) i(vnb) v(u1) v(u2) v(u3) v(u4) v(a) v(b) v(e1) v(e2) v(e3) v(e4)
+set appendwrite
+foreach degrees {temps}
+  dc temp $degrees $degrees 1
+  wrdata {out}.dat v(inp) v(inn) v(out) v(lvl) i(vd3) i(vnb) v(u1) v(u2) v(u3) v(u4) v(a) v(b) v(e1) v(e2) v(e3) v(e4) v(t1) v(t2) v(t3) v(t4) v(t5)
+end
 .endc
 .end

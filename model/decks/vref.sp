@@ -5,7 +5,8 @@ visbgr model: the whole circuit's VREF against temperature
 .include {netlist}
 .include {cells}/visbgr.spice
 
-xdut vdd 0 vref en visbgr
+* trim at mid-code: trim6 high, the rest low
+xdut vdd 0 vref en vdd 0 0 0 0 0 0 visbgr
 ren vdd en 1k
 vsup vdd 0 {vdd}
 cload vref 0 5p

@@ -1,6 +1,6 @@
 * Ideal two-pole loop standing in for bgr_core in the loop-gain tests (tests/test_loop_pm.py).
 * Element values come from global parameters lp_* that the test's deck header sets.
-.subckt bgr_core vdd vss out pg vref na kick bias hold en
+.subckt bgr_core vdd vss out pg vref na kick bias hold en trim6 trim5 trim4 trim3 trim2 trim1 trim0
 * core: v(pg) -> v(tb) - v(ta), gain -lp_sgn*lp_g2*lp_r1, one pole at 1/(2 pi lp_r1 lp_c1)
 rta ta vss 1k
 g2 tb vss pg vss {lp_sgn*lp_g2}

@@ -23,11 +23,12 @@ reasons.
 
 | Block | Ports |
 |---|---|
-| `visbgr` | `vdd vss vref en` (`en` high = on; undriven, a keeper holds it low and the reference is off) |
-| `bgr_core` | `vdd vss out pg vref na kick bias hold en` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
+| `visbgr` | `vdd vss vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (`en` high = on; undriven, a keeper holds it low and the reference is off; `trim[6:0]` sets the output level, mid-code 64 untrimmed, undriven pins read low) |
+| `bgr_core` | `vdd vss out pg vref na kick bias hold en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
 | `bgr_mirror` | `vdd vddc pg na nb vref` (vddc is the switched rail; the n-wells stay on vdd) |
 | `bgr_amp` | `vdd vddc vss inp inn out kick bias en hold` (inp = tb, inn = ta) |
-| `bgr_res` | `vss na ta nb tb ne vref` |
+| `bgr_res` | `vss na ta nb tb ne vref r2b` (r2b is R2's lower end, into the trim) |
+| `bgr_trim` | `vdd vss r2b trim6 trim5 trim4 trim3 trim2 trim1 trim0` |
 | `bgr_pnp` | `vss na ne` |
 | `bgr_power` | `vdd vss en pg vref kick vddc` |
 | `bgr_startup` | `vdd vss pg na kick bias st en` (st drives the core's hold) |

@@ -69,10 +69,11 @@ until `en` is driven high.
 | `vss` | supply | ground, also the pnp collectors and the resistors' substrate |
 | `vref` | output | 0.6 V. Load it with the ADC's reference input (5 pF) and no DC current. |
 | `en` | input | 1.8 V logic, high = on. Low, or left undriven, the reference is off. |
+| `trim6` to `trim0` | input | 1.8 V logic, the output trim code `trim[6:0]`, `trim6` the MSB. Code 64 (`trim6` high, the rest low) is the untrimmed level. A keeper holds an undriven pin low. |
 
-`visbgr` contains two blocks. `bgr_core` (ports `vdd vss out pg vref na kick bias hold en`)
-is the drawn core: `bgr_mirror`, `bgr_amp`, `bgr_res`, `bgr_pnp` and the power-down switches
-`bgr_power`. Its `out` and `pg` are joined in `visbgr`. They are separate pins only so that
+`visbgr` contains two blocks. `bgr_core` (ports `vdd vss out pg vref na kick bias hold en
+trim6 trim5 trim4 trim3 trim2 trim1 trim0`) is the drawn core: `bgr_mirror`, `bgr_amp`,
+`bgr_res`, `bgr_pnp`, the output trim `bgr_trim` and the power-down switches `bgr_power`. Its `out` and `pg` are joined in `visbgr`. They are separate pins only so that
 the loop can be broken for its stability bench. `bgr_startup` (`vdd vss pg na kick bias st
 en`) stays a schematic with estimated wire loads; its `st` drives the core's `hold`.
 
@@ -89,7 +90,7 @@ following was changed to carry it to this kit and supply.
 | The error amplifier is a two-stage Miller amplifier with Ahuja compensation: Cc (7.2 pF MIM) returns from `out` through a PMOS common-gate buffer into the first stage. | The first stage alone does not give the 60 dB of DC loop gain that rejection and offset need. A plain Miller capacitor would add a right-half-plane zero at gm2/Cc, and a nulling resistor to cancel it drifts over corners. The buffer removes the feedforward path, so there is no zero to cancel. |
 | The amplifier has its own beta-multiplier bias cell (0.25 uA a unit), woken through `kick`. | A bias mirrored from pg follows the amplifier's own output: the second-stage load becomes a diode and the stage gain falls to about 3. |
 | The mirror uses pfet_01v8_lvt in strong inversion, each device two W = 4, L = 20 in series. | In strong inversion a string's current matches to a sigma of 0.1 to 0.2 %. M3 drains into 0.6 V while M1 and M2 sit at VEB, and the long L keeps that difference in drain voltage from adding a slope. |
-| R0 and R2 each end in a partial unit (13.5 um and 26.6 um). | With whole 44 um units the nearest PTAT-to-CTAT ratios lie 190 to 250 ppm/C apart. The partial pieces set the slope and the level in steps under 0.5 %. |
+| R0 and R2 each end in a partial unit (14.68 um and 40.35 um), and R2 ends in a 7-bit trim. | With whole 44 um units the nearest PTAT-to-CTAT ratios lie 190 to 250 ppm/C apart. The partial pieces set the slope (equal VREF at -40 and 125 C at tt) and the level. The trim then scales R2 in 0.1 % steps (see Trim). |
 | The start-up releases on na against a replica pnp fed from a mirror copy, statically, and pulls pg down through a few units of the amplifier's bias, not fully on. | Below half the nominal current neither pnp conducts and the taps carry no error signal, so a start-up that released at a fixed fraction of the current would park samples there. The condition na > r holds only with Q1 conducting, and a static circuit re-arms on any slow ramp or dip. A pull-down that turned the mirror fully on took VREF to VDD during every start-up. |
 
 The compensation follows Ahuja, "An improved frequency compensation technique for CMOS
@@ -213,6 +214,71 @@ the PMOS sources to vddc and added switches on the first stage's outputs; which 
 lowered the offset was not traced.
 
 ![VREF of the yield samples, with the model's estimate](plots/yield.png)
+
+## Trim
+
+Untrimmed, VREF spreads by a sigma of 7 to 8 mV, almost all of it the amplifier's offset
+times the offset gain. That error is constant over temperature, so it is removed by one
+trim at 27 C that scales R2. `trim[6:0]` adds a binary resistance below R2's fixed part,
+in steps of about 0.1 % of VREF (0.6 mV). Code 64 (`trim6` high, the rest low) is the
+untrimmed level, code 0 is about 6.3 % lower and code 127 about 6.2 % higher.
+
+Each of the seven segments is shorted by an nfet (W = 100 um, L = 0.15 um) while its bit
+is low. The switches sit at the bottom of R2, so each has its full gate drive and carries
+R2's 2.4 uA with under 30 uV across it. Bits 3 to 6 are whole res_high_po_2p85 units of 16
+steps each (33.41 um), placed beside R2's units. Their share of head resistance is 3 %, so
+their temperature coefficient follows R2's. Bits 0 to 2 are res_high_po_5p73 pieces, each
+one switch's on-resistance longer than its weight. No switch is in series with a
+resistance the size of one step. The drift therefore moves by under 2 ppm/C between codes 0
+and 127.
+
+Drive the trim pins from 1.8 V logic on the same VDD. A keeper holds an undriven pin low,
+so a part with its trim pins left open runs at code 0, about 6.3 % under 0.6 V.
+
+### Code map
+
+| Corner | Code 0, 27 C | Code 127, 27 C | Range, low and high | Step, smallest and largest | Drift at codes 0, 64, 127 |
+|---|---|---|---|---|---|
+TRIMROWS
+
+The range and steps are the least and largest over -40, 27 and 125 C. The trim-map bench
+reads each bit's carry (code 2^k − 1 to 2^k) and the end codes. The segments are in series,
+so every carry of bit k steps by the same amount, and these codes bound every step of the
+map. The model's code map, from fits of each trim piece's own head and body and of the
+shunt's on-resistance, agrees with all 128 codes of the transistors within MAPERR of a step
+(`trim_map_agreement`).
+
+![Trim map](plots/trim_map.png)
+
+### Procedure
+
+1. At 27 C and 1.8 V, with the ADC's load on VREF, set code 64 and read VREF.
+2. Set the code whose mapped VREF lies nearest the target, 0.60102 V. This target centres
+   the nominal drift curve's box (-40 to 125 C, tt) on 0.6 V. The code is about
+   64 + 1000 × (0.60102 / VREF − 1), rounded.
+3. Read VREF again. If it is more than half a step (0.3 mV) from the target, step one code
+   towards it, read once more, and keep the nearer of the two codes.
+
+`model/trim.py` holds the procedure and the model's map. It needs two or three reads.
+
+### Why R2 and not R0
+
+Trimming R0 alone changes only the PTAT term. A die whose error is the amplifier's offset
+is then right at 27 C only, and the rest becomes drift. Scaling R2 moves the PTAT and CTAT
+terms together, so each die keeps its own drift curve. The model's estimates below come
+from the same 5000 dies at each corner, each trimmed at 27 C and 1.8 V, then read from -40
+to 125 C at 1.62, 1.8 and 1.98 V. The R0 trim is continuous, without steps.
+
+| Corner | R2 trim, within 1 % | R2 trim, within 0.5 % | R2 trim, worst error | R0 trim, within 1 % | R0 trim, within 0.5 % |
+|---|---|---|---|---|---|
+ESTROWS
+
+After the R2 trim, what is left is the tap ratios' mismatch (an error in proportion to VEB),
+the supply sensitivity (52.8 dB at DC at fs, 125 C) and the resolution of one step.
+
+### Trimmed accuracy on transistors
+
+SEARCHTEXT
 
 ## Noise
 

@@ -315,3 +315,35 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   a pull-up holding pg at vs until the flag rises read 0.659 V. None was kept.
 - **Left open:** the row is met. A bias flag that does not lean on Iw would remove the
   cause; it is not built.
+
+## 27. Balancing the drift at tt left fs, 125 C over the project's 25 ppm/C
+- **Failed:** with R0's piece lengthened from 13.5 to 14.32 um so that VREF at -40 C and
+  125 C were equal at tt, the drift bench on the schematic read 21.95 ppm/C at tt but
+  29.84 ppm/C at fs_hot, against the project's 25. VREF fell 0.9 mV more than at tt
+  between 50 and 125 C.
+- **Cause:** the amplifier's systematic offset. A probe of v(ta) - v(tb) read 245 to 264 uV
+  over temperature at tt but 290 uV at 40 C rising to 364 uV at 120 C at fs, 1.62 V, and
+  8.44 V/V of offset gain turns that rise into 0.6 mV at VREF. The second stage's load,
+  three bias units, sank more than the cascoded NMOS stage carries with o1 at d1, so the
+  first stage had to stand off by that offset, and its gain falls at 125 C at fs.
+- **Tried:** the Ahuja buffer's sources drawn as four unit devices (offset 235 to 295 uV,
+  a partial cure); the second-stage load at 3.3, 2.7 and 2.4 units (offset at 120 C: 486, 236
+  and 95 uV).
+- **Fix:** the load at 2.4 units (xp2c W = 0.8 um). The offset reads 136, 101 and 95 uV at
+  -40, 40 and 120 C at fs_hot, and R0's piece re-set to 14.68 um (equal ends at tt) with
+  R2's piece at 40.35 um gives 21.7 to 24.4 ppm/C over the five corners on the schematic
+  (hand runs of the drift deck; the loop bench read 71.8 deg at ff_cold).
+
+## 28. The model's code map missed the transistors by a quarter step at fs, 125 C
+- **Failed:** the model bench's first trim map read 0.226 of a step from the transistors'
+  at fs_hot (the schematic; every other corner under 0.02), against the project's quarter
+  step.
+- **Cause:** not the trim. The mirror's fit, a quadratic in M3's drain voltage over 0.3 to
+  1.0 V, had the slope at VREF wrong by a factor of two at 125 C, and the code map moves
+  VREF, so M3's drain, by ±6 %.
+- **Fix:** a quartic over 0.3 to 0.9 V, within a few tens of ppm of the mirror's own sweep.
+  The map then agrees within 0.10 step at fs_hot, and the model's VREF error moves from
+  0.076, 0.096, 0.223 and 0.110 mV to 0.090, 0.064, 0.167 and 0.115 mV at tt, ss_cold,
+  fs_hot and ff (model bench on the schematic, hand runs). The mirror is still fitted at
+  the tt branch current, about 12 % under its current at 125 C, which is most of what is
+  left at fs_hot.
