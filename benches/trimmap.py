@@ -12,7 +12,7 @@ TEMPS = (-40, 27, 125)                                  # C, as the deck runs th
 CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
 MID_CODE = 64
 BITS = 7
-DRIFT_CODES = (0, 64, 127)
+DRIFT_CODES = (0, 127)
 
 
 class MapError(Exception):

@@ -19,7 +19,7 @@ bt0 t0 0 v=1.8 * (v(c) - 2 * floor(v(c) / 2))
 
 .control
 save v(vref)
-shell rm -f trimmap.dat trimdrift_0.dat trimdrift_64.dat trimdrift_127.dat
+shell rm -f trimmap.dat trimdrift_0.dat trimdrift_127.dat
 set appendwrite
 
 * each bit's carry, 2^k - 1 to 2^k, and the end codes, at three temperatures
@@ -34,13 +34,10 @@ foreach t -40 27 125
   end
 end
 
-* drift at the end codes and mid-code
+* drift at the end codes; the drift bench reads mid-code
 alter vcode dc=0
 dc temp -40 125 5
 wrdata trimdrift_0.dat v(vref)
-alter vcode dc=64
-dc temp -40 125 5
-wrdata trimdrift_64.dat v(vref)
 alter vcode dc=127
 dc temp -40 125 5
 wrdata trimdrift_127.dat v(vref)

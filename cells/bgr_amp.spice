@@ -94,19 +94,19 @@ xcc xo out sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xho o1 hold d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
-* load fingers' W/L at the load's current density, so o1 sits at d1
-xn2a nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2b nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2c nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2d nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2e nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2f nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W/L 20 % over the load mirror's density: o1 then sits at d1, so the offset stays flat to 125 C at fs
+xn2a nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2b nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2c nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2d nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2e nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn2f nc o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * cascode: weak inversion, for DC loop gain; vcn one unit into a W/L = 1/40 diode
 xnc out vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvcp vcn pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* load, 2.4 units (0.6 uA at 27 C): o1 then sits at d1, so the offset stays flat to 125 C at fs
+* load, 3 units (0.8 uA at 27 C)
 xp2a out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2c out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xp2c out pb vddc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bgr_amp

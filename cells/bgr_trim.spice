@@ -28,13 +28,13 @@ xud2 vss vss vss sky130_fd_pr__res_high_po_2p85 l=33.41
 
 * shunts, on while their bit is low
 * W = 100: 6.5 to 11 ohm at tt, a twentieth of a step, so the code map stays monotonic
-xs6 r2b tb6 s5 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs5 s5 tb5 s4 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs4 s4 tb4 s3 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs3 s3 tb3 s2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs2 s2 tb2 s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs1 s1 tb1 s0 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
-xs0 s0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
+xs6 r2b tb6 s5 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs5 s5 tb5 s4 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs4 s4 tb4 s3 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs3 s3 tb3 s2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs2 s2 tb2 s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs1 s1 tb1 s0 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
+xs0 s0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=14.5 pd=101 ps=101
 
 * pin inverters, on vdd so that a pin held at either rail draws nothing in power-down
 xi6n tb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

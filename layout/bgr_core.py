@@ -800,9 +800,8 @@ AMP_COLUMNS = [
      ("dev_n0p5l8", [("vss", "kick", "qd"), ("vss", "kick", "qo")], "vss")],
 
     # pmos units, bias pair in the middle, the start-up's bias copy on top; the load's
-    # short finger at the bottom
-    [("dev_p0p8l10", [("vddc", "pb", "out")], "vdd"),
-     ("dev_p2l10", [("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
+    # third finger at the bottom
+    [("dev_p2l10", [("vddc", "pb", "out"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
                     ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "vcn"),
                     ("vddc", "pb", "pb"), ("vddc", "pb", "kick"),
                     ("vddc", "pb", "cs"), ("vddc", "pb", "cs"), ("vddc", "pb", "cs"),
@@ -831,7 +830,7 @@ AMP_COLUMNS = [
     [("dev_n0p42l1", [("d1", "hold", "o1")], "vss")],
 
     # second stage, cascode bias diode on top
-    [("dev_n3l20", [("vss", "o1", "nc")] * 6, "vss"),
+    [("dev_n3p6l20", [("vss", "o1", "nc")] * 6, "vss"),
      ("dev_n0p5l20", [("vss", "vcn", "vcn")], "vss")],
     [("dev_n10l1", [("nc", "vcn", "out")], "vss")],
 ]
@@ -956,7 +955,7 @@ TRIM_ROW = [("ud1", "vss", "vss"), ("u6a", "r2b", "s6a"), ("u6b", "s6b", "s6a"),
             ("u5b", "s4", "s5a"), ("u4a", "s4", "s3"), ("u3a", "s2", "s3"), ("u3b", "s2", "s3"),
             ("ud2", "vss", "vss")]
 
-# shunt nodes from vss up: shunt k lies between node k and node k + 1
+# shunt nodes from vss: shunt k lies between node k and node k + 1
 TRIM_NODES = ["vss", "s0", "s1", "s2", "s3", "s4", "s5", "r2b"]
 
 
@@ -988,6 +987,17 @@ def m1_pads(name, t):
                   key=lambda b: b.bottom)
 
 
+def via_array(cell, cut, size, pitch, area):
+    """Cuts of SIZE at PITCH over the middle of AREA, 0.1 um in from its edges."""
+    nx = max(1, int((area.width() - 0.2 - size) / pitch) + 1)
+    ny = max(1, int((area.height() - 0.2 - size) / pitch) + 1)
+    x0 = area.center().x - (nx - 1) * pitch / 2
+    y0 = area.center().y - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            square(cell, cut, x0 + pitch * i, y0 + pitch * j, size)
+
+
 def draw_trim():
     cell = ly.create_cell("bgr_trim")
     channel = Channel(cell, TRIM_TRACKS)
@@ -995,98 +1005,129 @@ def draw_trim():
     pins, left = channel.pins(TRIM_PINS)
     right = channel.columns(left, TRIM_COLUMNS)
 
-    # place the shunt column right of the gate rails, shunt 0 at the bottom
-    shunt = "dev_n5l0p15f20"
-    pr = boundary(shunt)
-    r2b_x = right + 0.6
-    gate_x = {k: right + 1.2 + 0.6 * (6 - k) for k in range(7)}
-    xs = snap(gate_x[0] + 0.6 - pr.left)
-    y0 = snap(base + 0.5 - pr.bottom)
-    shunt_y = [y0 + k * pr.height() for k in range(7)]
-    for k, y in enumerate(shunt_y):
-        t = db.DCplxTrans(1, 0, False, xs, y)
-        cell.insert(db.DCellInstArray(device(shunt).cell_index(), t))
-        metal = db.Region(device(shunt).begin_shapes_rec(M1)).merged()
-        strips = sorted((p.bbox().to_dtype(ly.dbu).transformed(t) for p in metal.each()
-                         if p.bbox().height() * ly.dbu > 4.0), key=lambda b: b.center().x)
-        assert len(strips) == 21, len(strips)
+    # place the shunts in a row right of the r2b lane, shunt 6 on the left
+    # Their fingers stand upright. Met2 lines across the row join each node's strips on two
+    # neighbouring shunts, the nodes on alternate lines, and a met3 band over each pair of
+    # facing halves ties a node's lines together, so no current runs far along a strip.
+    shunt = "dev_n25l0p15f4"
+    pr, outline = boundary(shunt), device(shunt).dbbox()
+    pitch = pr.width()                   # neighbours share one ring
+    r2b_x = right + 0.3
+    shunt_x = [snap(r2b_x + 1.9 + (6 - k) * pitch) for k in range(7)]
+    gate_y = snap(base + 0.5)
+    yc = snap(gate_y + 0.4 - outline.bottom)
+    metal = [p.bbox().to_dtype(ly.dbu)
+             for p in db.Region(device(shunt).begin_shapes_rec(M1)).merged().each()]
+    strips = sorted((b for b in metal if b.height() > 4.0), key=lambda b: b.center().x)
+    gates = [b for b in metal if b.height() <= 4.0]
+    assert len(strips) == 5 and len(gates) == 4, (strips, gates)
+    strip_x = [b.center().x for b in strips]
+    # met2 lines 0.32 wide at 0.6 pitch, each via1 0.5 in from the strips' ends
+    count = round((strips[0].height() - 1.0) / 0.6) + 1
+    rows = [snap(yc + strips[0].bottom + 0.5 + 0.6 * r) for r in range(count)]
 
-        # even strips down to node k, odd ones up to node k + 1
-        for j, strip in enumerate(strips):
-            x = strip.center().x
-            rows = (-2.1, -1.7, -1.3, -0.9, -0.5) if j % 2 == 0 else (0.5, 0.9, 1.3, 1.7, 2.1)
-            box(cell, M1, x - 0.145, y + rows[0] - 0.16, x + 0.145, y + rows[-1] + 0.16)
-            for r in rows:
-                square(cell, VIA1, x, y + r, 0.15)
+    for k, x in enumerate(shunt_x):
+        cell.insert(db.DCellInstArray(device(shunt).cell_index(),
+                                      db.DCplxTrans(1, 0, False, x, yc)))
 
-        # join the gate contacts above and below the fingers, left side bar between
-        box(cell, M1, xs - 5.40, y + 2.66, xs + 4.705, y + 2.89)
-        box(cell, M1, xs - 5.40, y - 2.89, xs + 4.705, y - 2.66)
-        box(cell, M1, xs - 5.40, y - 2.89, xs - 5.115, y + 2.89)
+        # widen the strips for via1, even ones onto node k's lines, odd ones onto k + 1's
+        for j, sx in enumerate(strip_x):
+            strip = strips[j]
+            box(cell, M1, x + sx - 0.145, yc + strip.bottom, x + sx + 0.145, yc + strip.top)
+            for r, y in enumerate(rows):
+                if r % 2 == (k + j) % 2:
+                    square(cell, VIA1, x + sx, y, 0.15)
 
-        # take the gate to its tb rail in met1
-        x = gate_x[k]
-        box(cell, M1, x, y - 0.16, xs - 5.26, y + 0.16)
-        via12(cell, x, y)
-        connect(f"tb{k}", x, y)
+        # join the gate contacts over the right ring, down past the ring to the tb rail
+        ring_x = x + pitch / 2
+        for upper in (True, False):
+            side = [b for b in gates if (b.center().y > 0) == upper]
+            bar = side[0] + side[1]
+            box(cell, M1, x + bar.left, yc + bar.bottom, ring_x + 0.115, yc + bar.top)
+        box(cell, M1, ring_x - 0.115, gate_y, ring_x + 0.115, yc + max(b.top for b in gates))
+        via12(cell, ring_x, gate_y)
+        connect(f"tb{k}", ring_x, gate_y)
 
-    # node regions in met2, one across each pair of facing halves
-    node_box = {}
-    for n, net in enumerate(TRIM_NODES):
-        lo = shunt_y[n - 1] + 0.34 if n > 0 else shunt_y[0] - 2.26
-        hi = shunt_y[n] - 0.34 if n < 7 else shunt_y[6] + 2.26
-        node_box[net] = db.DBox(xs - 4.95, lo, xs + 4.95, hi)
-        box(cell, M2, xs - 4.95, lo, xs + 4.95, hi)
+    # node lines in met2, node n across shunt n's even strips and shunt n - 1's odd ones
+    vss_bar = (shunt_x[0] + 1.85, shunt_x[0] + 2.35)
+    for n in range(8):
+        lo = shunt_x[n] + strip_x[0] - 0.16 if n < 7 else r2b_x - 0.4
+        hi = shunt_x[n - 1] + strip_x[3] + 0.16 if n > 0 else vss_bar[1]
+        for r, y in enumerate(rows):
+            if r % 2 == n % 2:
+                box(cell, M2, lo, y - 0.16, hi, y + 0.16)
 
-    # tie shunt 0's source to the vss track
-    for dx in (-4.0, -2.0, 0.0, 2.0, 4.0):
-        connect("vss", xs + dx, shunt_y[0] - 1.3)
+    # node bands in met3, via2 onto their lines clear of the via1
+    band = {}
+    for n in range(1, 7):
+        x, x_next = shunt_x[n], shunt_x[n - 1]
+        band[TRIM_NODES[n]] = db.DBox(x + 0.15, rows[0] - 0.3, x_next - 0.15, rows[-1] + 0.3)
+        box(cell, M3, x + 0.15, rows[0] - 0.3, x_next - 0.15, rows[-1] + 0.3)
+        for r, y in enumerate(rows):
+            if r % 2 == n % 2:
+                for via_x in (x + strip_x[3], x + pitch / 2, x_next + strip_x[0]):
+                    square(cell, VIA2, via_x, y, 0.2)
 
-    # place the fine pieces right of the shunts: bit 0's and bit 2's in one column, bit 1's
-    # outside it, each pad level with its node's region
+    # r2b's lines onto its lane, vss's onto a met2 bar down to the vss track
+    for r, y in enumerate(rows):
+        if r % 2 == 1:
+            square(cell, VIA2, r2b_x, y, 0.2)
+    box(cell, M2, vss_bar[0], gate_y - 0.16, vss_bar[1], rows[-1] + 0.16)
+    connect("vss", sum(vss_bar) / 2, gate_y)
+
+    # place the fine pieces in a column right of the row, bit 0's at the bottom
     fine = {0: "dev_fine3p22", 1: "dev_fine7p58", 2: "dev_fine16p3"}
     half = device(fine[0]).dbbox().width() / 2
-    col_a = snap(xs + device(shunt).dbbox().right + 0.4 + half)
-    col_b = snap(col_a + 2 * half + 0.4)
-    bottom_pad = {0: shunt_y[0] - 1.3, 1: shunt_y[0] + 2.5}
+    fine_x = snap(shunt_x[0] + outline.right + 0.4 + half)
 
-    def put_fine(k, x, y_bottom):
+    def put_fine(k, y_bottom):
         dev = device(fine[k]).dbbox()
-        pads = m1_pads(fine[k], db.DCplxTrans())
-        t = db.DCplxTrans(1, 0, False, x, snap(y_bottom - pads[0].center().y))
+        t = db.DCplxTrans(1, 0, False, fine_x, snap(y_bottom - dev.bottom))
         cell.insert(db.DCellInstArray(device(fine[k]).cell_index(), t))
-        return [p.transformed(t) for p in pads], dev.transformed(t)
+        return m1_pads(fine[k], t), dev.transformed(t)
 
-    pads0, box0 = put_fine(0, col_a, bottom_pad[0])
-    pads1, box1 = put_fine(1, col_b, bottom_pad[1])
-    pads2, box2 = put_fine(2, col_a, pads1[1].center().y)
-    assert box2.bottom >= box0.top + 0.4, (box0, box2)
+    pads0, box0 = put_fine(0, gate_y)
+    pads1, box1 = put_fine(1, box0.top + 0.4)
+    pads2, box2 = put_fine(2, box1.top + 0.4)
 
-    # strap each pad to its node's region in met2
-    def strap(pad, net):
-        pad_vias(cell, pad, False)
-        y = pad.center().y
-        region = node_box[net]
-        assert region.bottom + 0.5 <= y <= region.top - 0.5, (net, y, region)
-        box(cell, M2, region.right - 0.5, y - 0.8, pad.right, y + 0.8)
+    # bit 0's bottom pad onto the vss bar
+    pad = pads0[0]
+    pad_vias(cell, pad, False)
+    box(cell, M2, vss_bar[1] - 0.1, pad.bottom, pad.left, pad.top)
+    assert gate_y <= pad.bottom and pad.left >= vss_bar[1] + 0.3, pad
 
-    strap(pads0[0], "vss")
-    strap(pads0[1], "s0")
-    strap(pads1[0], "s0")
-    strap(pads1[1], "s1")
-    strap(pads2[0], "s1")
+    # join facing pads in met2, then up to met4 and across the row to their node's band
+    joint_top = 0.0
+    for net, lower, upper in (("s0", pads0[1], pads1[0]), ("s1", pads1[1], pads2[0])):
+        pad_vias(cell, lower, False)
+        pad_vias(cell, upper, False)
+        joint = db.DBox(lower.left, lower.bottom, lower.right, upper.top)
+        joint_top = max(joint_top, joint.top)
+        box(cell, M2, joint.left, joint.bottom, joint.right, joint.top)
+        box(cell, M3, joint.left, joint.bottom, joint.right, joint.top)
+        via_array(cell, VIA2, 0.2, 0.5, joint)
+        target = band[net]
+        strap = db.DBox(target.left, joint.bottom, joint.right, joint.top)
+        assert target.bottom + 0.1 <= strap.bottom and strap.top <= target.top - 0.1, (net, strap)
+        box(cell, M4, strap.left, strap.bottom, strap.right, strap.top)
+        via_array(cell, VIA3, 0.2, 0.5, joint)
+        via_array(cell, VIA3, 0.2, 0.5, db.DBox(target.left, strap.bottom, target.right, strap.top))
+
+    # bit 2's top pad up to met3 for s2's plate
     pad_vias(cell, pads2[1], True)
 
     # place the unit row on top, right-aligned, with a band for the taps below it
     unit = "dev_res2p85"
     ub = device(unit).dbbox()
     upads = m1_pads(unit, db.DCplxTrans())
-    pitch = ub.width() + 0.38           # psd.2 0.38 between the units' implants
-    width = max(col_b + half, left + len(TRIM_ROW) * pitch)
-    band = shunt_y[6] + pr.top + 0.5
-    lanes = {"r2b": r2b_x, "s5": xs - 2.7, "s4": xs - 0.9, "s3": xs + 0.9, "s2": xs + 2.7}
-    row_y = snap(band + 1.2 * len(lanes) + 1.0 - ub.bottom)
-    unit_x = [snap(width - ub.right - (len(TRIM_ROW) - 1 - i) * pitch)
+    unit_pitch = ub.width() + 0.38      # psd.2 0.38 between the units' implants
+    width = max(fine_x + half, left + len(TRIM_ROW) * unit_pitch)
+    jogs = max(yc + outline.top, box2.top) + 0.5
+    lanes = {"r2b": r2b_x}
+    for net in ("s5", "s4", "s3", "s2"):
+        lanes[net] = band[net].center().x
+    row_y = snap(jogs + 1.2 * len(lanes) + 1.0 - ub.bottom)
+    unit_x = [snap(width - ub.right - (len(TRIM_ROW) - 1 - i) * unit_pitch)
               for i in range(len(TRIM_ROW))]
     top_pad, bottom_pad = {}, {}
     for i, (name, top, bottom) in enumerate(TRIM_ROW):
@@ -1141,9 +1182,9 @@ def draw_trim():
             sys.exit(f"bgr_trim layout: tap jogs cross, {below}")
         order.append(free[0])
         del below[free[0]]
-    jog_y = {net: band + 0.6 + 1.2 * k for k, net in enumerate(order)}
+    jog_y = {net: jogs + 0.6 + 1.2 * k for k, net in enumerate(order)}
 
-    # each tap: via stack on its pad, riser to its jog, lane down to its node
+    # each tap: via stack on its pad, riser to its jog, lane down into its node's band
     for net, (x, pad) in taps.items():
         spot = db.DBox(x - 0.6, pad.bottom, x + 0.6, pad.top)
         box(cell, M1, spot.left, spot.bottom, spot.right, spot.top)
@@ -1153,23 +1194,19 @@ def draw_trim():
         box(cell, M3, min(x, lane) - 0.4, y - 0.4, max(x, lane) + 0.4, y + 0.4)
         if net == "r2b":
             continue
-        region = node_box[net]
-        land = (region.bottom + region.top) / 2
-        box(cell, M3, lane - 0.4, land, lane + 0.4, y + 0.4)
-        via23(cell, lane, land)
+        box(cell, M3, lane - 0.4, band[net].top - 0.4, lane + 0.4, y + 0.4)
 
-    # r2b: its lane to shunt 6's drain region, then down to the r2b track
-    y = (node_box["r2b"].bottom + node_box["r2b"].top) / 2
+    # r2b: its lane past shunt 6's drain lines, then down to the r2b track
     box(cell, M3, r2b_x - 0.4, base - 1.0, r2b_x + 0.4, jog_y["r2b"] + 0.4)
-    box(cell, M3, r2b_x - 0.4, y - 0.3, xs - 4.4, y + 0.3)
-    via23(cell, xs - 4.4, y)
     via23(cell, r2b_x, base - 1.0)
     connect("r2b", r2b_x, base - 1.0)
 
-    # bit 2's top pad onto the s2 lane
-    pad = pads2[1]
-    y = pad.center().y
-    box(cell, M3, lanes["s2"] - 0.4, y - 0.4, pad.right, y + 0.4)
+    # bit 2's top pad onto s2's band by a met3 plate, clear of the bands and joints below
+    pad, s2 = pads2[1], band["s2"]
+    floor = max(s2.top, joint_top) + 0.4
+    assert floor + 1.0 <= pad.bottom, (floor, pad)
+    box(cell, M3, s2.left, s2.top - 0.5, s2.right, pad.top)
+    box(cell, M3, s2.left, floor, pad.right, pad.top)
 
     channel.draw()
     size = cell.dbbox()

@@ -37,7 +37,6 @@ mk dev_mim44 sky130_fd_pr__cap_mim_m3_1 {w 44 l 44}
 # amplifier
 mk dev_n8l8 sky130_fd_pr__nfet_01v8_lvt {w 8 l 8 nf 1 viagb 100}
 mk dev_p2l10 sky130_fd_pr__pfet_01v8_lvt {w 2 l 10 nf 1 viagb 100}
-mk dev_p0p8l10 sky130_fd_pr__pfet_01v8_lvt {w 0.8 l 10 nf 1 viagb 100}
 mk dev_p1l20 sky130_fd_pr__pfet_01v8_lvt {w 1 l 20 nf 1 viagb 100}
 mk dev_p12l20 sky130_fd_pr__pfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
 mk dev_n12l20 sky130_fd_pr__nfet_01v8_lvt {w 12 l 20 nf 1 viagb 100}
@@ -48,7 +47,7 @@ mk dev_n0p5l8 sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 8 nf 1 viagb 100}
 mk dev_p1l1 sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 1 viagb 100}
 mk dev_p0p42l0p5 sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 viagb 100}
 mk dev_n0p42l1 sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 viagb 100}
-mk dev_n3l20 sky130_fd_pr__nfet_01v8_lvt {w 3 l 20 nf 1 viagb 100}
+mk dev_n3p6l20 sky130_fd_pr__nfet_01v8_lvt {w 3.6 l 20 nf 1 viagb 100}
 mk dev_n10l1 sky130_fd_pr__nfet_01v8_lvt {w 10 l 1 nf 1 viagb 100}
 mk dev_n0p5l20 sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 20 nf 1 viagb 100}
 mk dev_mim60 sky130_fd_pr__cap_mim_m3_1 {w 60 l 60}
@@ -65,6 +64,6 @@ mk dev_res2p85 sky130_fd_pr__res_high_po_2p85 {w 2.85 l 33.41}
 mk dev_fine16p3 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 16.30}
 mk dev_fine7p58 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 7.58}
 mk dev_fine3p22 sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.22}
-mk dev_n5l0p15f20 sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 20}
+mk dev_n25l0p15f4 sky130_fd_pr__nfet_01v8 {w 25 l 0.15 nf 4}
 
 quit -noprompt

@@ -30,8 +30,8 @@ def linear(step):
     return lambda code, t: 0.6 * (1 + step * (code - 64))
 
 
-def folder_with(tmp_path, vref_of_code, slopes=(12e-6, 12e-6, 12e-6)):
-    for code, slope in zip((0, 64, 127), slopes):
+def folder_with(tmp_path, vref_of_code, slopes=(12e-6, 12e-6)):
+    for code, slope in zip((0, 127), slopes):
         write_drift(tmp_path, code, slope)
     write_map(tmp_path, vref_of_code)
     return tmp_path
@@ -94,10 +94,10 @@ def test_worst_temperature_either_end(tmp_path, temp_index):
     assert got["step_min_pct"] == pytest.approx(0.1, abs=1e-6)
 
 
-@pytest.mark.parametrize("slopes", [(12e-6, 12e-6, 10e-6), (10e-6, 12e-6, 12e-6)])
+@pytest.mark.parametrize("slopes", [(12e-6, 10e-6), (10e-6, 12e-6)])
 def test_drift_change_either_order(tmp_path, slopes):
     got = figures(run(folder_with(tmp_path, linear(1e-3), slopes)))
-    tc = {code: s * 165 / (0.6 + s * 15.5) / 165 * 1e6 for code, s in zip((0, 64, 127), slopes)}
+    tc = {code: s * 165 / (0.6 + s * 15.5) / 165 * 1e6 for code, s in zip((0, 127), slopes)}
     assert got["tc_change"] == pytest.approx(abs(tc[127] - tc[0]), abs=1e-3)
     assert got["tc_change"] > 3
 

@@ -267,7 +267,7 @@ Trimming R0 alone changes only the PTAT term. A die whose error is the amplifier
 is then right at 27 C only, and the rest becomes drift. Scaling R2 moves the PTAT and CTAT
 terms together, so each die keeps its own drift curve. The model's estimates below come
 from the same 5000 dies at each corner, each trimmed at 27 C and 1.8 V, then read from -40
-to 125 C at 1.62, 1.8 and 1.98 V. The R0 trim is continuous, without steps.
+to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 
 | Corner | R2 trim, within 1 % | R2 trim, within 0.5 % | R2 trim, worst error | R0 trim, within 1 % | R0 trim, within 0.5 % |
 |---|---|---|---|---|---|
@@ -328,6 +328,12 @@ window, the flicker noise sets what averaging can remove.
 | `noise.vn_1k_uv` | noise | `.noise` at 1 kHz, output density at VREF |
 | `offset.offset_gain`, `tap_ratio` | offset | A known offset source in series with the amplifier's inverting input, swept over ±2 mV. k = v(ta)/v(na). |
 | `model.err_mv`, `gradient_shift_mv` and the estimates | model | see The model below |
+| `standby.trim_open_mv` | standby | the second copy's trim pins left open too: their levels summed, largest over 1.1 to 1.2 ms |
+| `trimmap.range_low_pct`, `range_high_pct`, `step_max_pct`, `step_min_pct` | trimmap | operating points at codes 0, 127 and each bit's carry (2^k − 1 and 2^k) at -40, 27 and 125 C, the pins driven by ideal 1.8 V sources; the range is code 0 and code 127 against code 64, the steps are each carry's, all in % of code 64's VREF, the least range and the largest and smallest step over the three temperatures |
+| `trimmap.tc_code0`, `tc_code127`, `tc_change` | trimmap | `.dc temp -40 125 5` at codes 0 and 127, box method as for drift, and their difference |
+| `model.trim_map_err_steps` | model | all 128 codes on the transistors at the corner's supply and temperature, against the model's map, both as VREF(code)/VREF(64) − 1, the largest difference in 0.1 % steps |
+| `model.trim_in1pct_est`, `trim_in0p5pct_est`, `r0trim_*` | model | 5000 model dies trimmed by the procedure at 27 C, 1.8 V, then read every 5 C from -40 to 125 C at 1.62 and 1.98 V; the share within 1 % and 0.5 % of 0.6 V at every point |
+| `trim_search.trim_in1pct`, `trim_in0p5pct`, `trim_worst_pct` | trim_search | 20 seeded mismatch samples, each in one ngspice session: the procedure's reads at 27 C, 1.8 V, then VREF at the chosen code at -40, -10, 10, 27, 40, 60, 90 and 125 C at 1.62 and 1.98 V; the count within 1 % and 0.5 % of 0.6 V at every point, and the largest error |
 | `bgr_core.area_um2` | signoff lvs | the drawn core's bounding box |
 
 Every bench that rests on an operating point (loop, psrr, noise, offset, drift) prints the
@@ -338,8 +344,9 @@ zero-current point would otherwise read as perfect rejection and no noise.
 
 `model/` computes VREF(T) at a supply from fits of the blocks, never from the whole circuit.
 `model/core.py` solves the core's equations with the design's counts typed in once (R1 of
-7 + 17 units a side, R0 of 2 units and a 13.5 um piece, R2 of 11 units and a 26.6 um piece,
-Q2 of 8 units). It keeps what the first-order equation drops: each side's tap ratio, the
+7 + 17 units a side, R0 of 2 units and a 14.68 um piece, R2 of 10 units, a 40.35 um piece
+and the trim, Q2 of 8 units). `model/trim.py` holds the trim's drawn sizes, its code map
+and the procedure. It keeps what the first-order equation drops: each side's tap ratio, the
 mirror's output conductance (M3 at VREF against M1 and M2 at VEB), the amplifier's
 systematic offset, and every device's mismatch.
 
@@ -349,10 +356,12 @@ corner and fits:
 | Fit | Block simulation |
 |---|---|
 | VEB(T, I) of a W3p40 unit, a cubic in ln I at each temperature | one pnp on eight currents, -40 to 125 C |
-| R(T) of each drawn length (44, 13.5 and 26.6 um), with tc1 and tc2 | one lone res_high_po of each length, so the end resistance of each piece is its own |
+| R(T) of each drawn length (44, 14.68 and 40.35 um), with tc1 and tc2 | one lone res_high_po of each length, so the end resistance of each piece is its own |
+| head and body resistance, with tc1 and tc2, of the trim's 2p85 and 5p73 pieces | lone pieces of each width at several lengths |
+| the shunt's on and off resistance against temperature | one nfet W = 100 um, L = 0.15 um, its gate at the supply or at vss |
 | the mirror string's current against drain voltage | `bgr_mirror` with M1 as a diode on 2.35 uA, M3's drain swept |
 | the amplifier's systematic offset against temperature | `bgr_amp` alone, its inputs at k·VEB and its output held at the mirror's pg by a DC feedback fixture |
-| mismatch sigmas of the amplifier, mirror, resistor units and pieces, and pnp | 30 seeded runs of the blocks alone with the kit's mismatch switched on, at 1.62 V, -40 and 125 C |
+| mismatch sigmas of the amplifier, mirror, resistor units and pieces, trim pieces, and pnp | 30 seeded runs of the blocks alone with the kit's mismatch switched on, at 1.62 V, -40, 27 and 125 C |
 | noise densities, flicker and white | `.noise` of `bgr_amp`, of the mirror and of one pnp at each of Q1's and a Q2 unit's currents |
 
 It then runs the transistors' VREF from -40 to 125 C (`.dc temp`, the drawn core extracted)

@@ -323,16 +323,21 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   between 50 and 125 C.
 - **Cause:** the amplifier's systematic offset. A probe of v(ta) - v(tb) read 245 to 264 uV
   over temperature at tt but 290 uV at 40 C rising to 364 uV at 120 C at fs, 1.62 V, and
-  8.44 V/V of offset gain turns that rise into 0.6 mV at VREF. The second stage's load,
-  three bias units, sank more than the cascoded NMOS stage carries with o1 at d1, so the
-  first stage had to stand off by that offset, and its gain falls at 125 C at fs.
+  8.44 V/V of offset gain turns that rise into 0.6 mV at VREF. The second stage's input
+  fingers sat at the load mirror's current density while the stage's load sinks more than
+  that, so o1 had to stand above d1 by an offset, and the first stage's gain falls at
+  125 C at fs.
 - **Tried:** the Ahuja buffer's sources drawn as four unit devices (offset 235 to 295 uV,
-  a partial cure); the second-stage load at 3.3, 2.7 and 2.4 units (offset at 120 C: 486, 236
-  and 95 uV).
-- **Fix:** the load at 2.4 units (xp2c W = 0.8 um). The offset reads 136, 101 and 95 uV at
-  -40, 40 and 120 C at fs_hot, and R0's piece re-set to 14.68 um (equal ends at tt) with
-  R2's piece at 40.35 um gives 21.7 to 24.4 ppm/C over the five corners on the schematic
-  (hand runs of the drift deck; the loop bench read 71.8 deg at ff_cold).
+  a partial cure); the second-stage load at 3.3, 2.7 and 2.4 units (offset at 120 C: 486,
+  236 and 95 uV). The load at 2.4 units was signed off once (run of commit 44cf038 on a
+  clean clone): every drift reading was under 25 ppm/C, but the peak after the rampdip
+  bench's dip rose from 0.6597 to 0.6657 V at fs_hot, over the project's 0.66 V, because
+  the weaker load pulls pg back up more slowly after the release.
+- **Fix:** the load back at 3 units and the second stage's six input fingers widened from
+  W = 3 to 3.6 um, the same balance without a weaker pull-up. On copies of that run's
+  extracted netlist with the two sizes edited, fs_hot read 24.24 ppm/C and a dip peak of
+  0.6577 V, and the drift read 21.8 to 22.7 ppm/C at the other corners with at least
+  70.9 deg of phase margin. R0's piece is 14.68 um (equal ends at tt) and R2's 40.35 um.
 
 ## 28. The model's code map missed the transistors by a quarter step at fs, 125 C
 - **Failed:** the model bench's first trim map read 0.226 of a step from the transistors'
