@@ -186,17 +186,17 @@ status is that of the last signoff run named in the README.
      - A one-temperature trim of the PTAT ratio (R0) turns the amplifier's offset, constant over temperature, into drift.
      - High
      - The production trim scales R2 (``bgr_trim``, ``trim[6:0]``), which moves the PTAT and CTAT terms together and leaves each die's drift curve. The datasheet's Trim section gives both knobs from the project's own model.
-     - model bench at every corner: r0trim_in1pct_est and trim_in1pct_est on the same 5000 dies (R0T1); project row trim_yield_est (≥ 0.99); trim_search bench on transistors, project row trim_search_1pct (≥ 19 of 20 at each yield corner).
+     - model bench at every corner: trim_in1pct_est and r0trim_in1pct_est on the same 5000 dies, 100 % against 91.2 to 94.2 % within 1 % (run G, every corner); project row trim_yield_est (≥ 0.99); trim_search bench on transistors, project row trim_search_1pct (≥ 19 of 20 at each yield corner): 20 of 20 at each (run G).
      - Closed
    * - R24
      - A scale trim was not shown to hold 99 % of dies within ±0.5 %: tap-ratio mismatch, the supply sensitivity and the read remain after it.
      - Medium
      - The model trims each die by the production procedure (reads, code map, one step) and reads the same die from -40 to 125 C at 1.62 and 1.98 V, with its mismatch drawn once across temperatures and supplies and the trim pieces' own mismatch included.
-     - model bench: trim_in1pct_est (row trim_yield_est, ≥ 0.99) and trim_in0p5pct_est (stretch row trim_yield_half_est, goal ≥ 0.95) at every corner (R24T1); trim_search bench, the same procedure on 20 transistor samples at each yield corner.
+     - model bench: trim_in1pct_est (row trim_yield_est, ≥ 0.99) and trim_in0p5pct_est (stretch row trim_yield_half_est, goal ≥ 0.95) at every corner: 100 % and 96.9 to 97.8 % (run G); trim_search bench, the same procedure on 20 transistor samples at each yield corner.
      - Closed
    * - R25
      - One 0.1 % step (247 Ω) is shorter than the smallest 0p69 piece, and wider pieces carry more head resistance, so their TC differs from R2's.
      - Medium
      - Binary shunts at the bottom of R2: bits 3 to 6 in whole 2p85 units (3 % head), bits 0 to 2 in 5p73 pieces each a switch's on-resistance long, switches W = 100 um; the model fits each piece's head and body and the switch's on-resistance.
-     - trimmap bench at every corner: rows trim_range_low and trim_range_high (≥ 6 %), trim_step_max (≤ 0.15 %), trim_step_min (≥ 0.05 %), trim_drift_change (≤ 3 ppm/C) (R25T1); model bench: trim_map_agreement (≤ 0.25 step over all 128 codes); planted fault trim_unit_short fails trim_map_agreement.
+     - trimmap bench at every corner: rows trim_range_low and trim_range_high (≥ 6 %), trim_step_max (≤ 0.15 %), trim_step_min (≥ 0.05 %), trim_drift_change (≤ 3 ppm/C): -6.28 % and +6.17 % at least, steps 0.090 to 0.116 %, 1.81 ppm/C at most (run G, extracted core); model bench: trim_map_agreement (≤ 0.25 step over all 128 codes, 0.10 at most in run G); planted fault trim_unit_short fails trim_map_agreement.
      - Closed

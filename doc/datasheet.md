@@ -1,12 +1,13 @@
 # visbgr datasheet
 
 visbgr is a 0.6 V current-mode bandgap reference for the sensor ADC of an industrial and
-automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 13.75 uA at
-1.8 V and 27 C, and drives the ADC's 5 pF reference input directly. It is not trimmed:
-at 1.62 V, every one of 800 mismatch samples over the four process corners and both
-temperature ends sits within 5 % of 0.6 V. It powers up without overshooting, and its
-power-down input `en` leaves it drawing 0.23 nA at 27 C. These figures come from run A
-below, on the extracted core.
+automotive chip on SKY130. It runs from 1.62 to 1.98 V over -40 to 125 C, draws 13.73 uA at
+1.8 V and 27 C, and drives the ADC's 5 pF reference input directly. Untrimmed, at 1.62 V,
+every one of 800 mismatch samples over the four process corners and both temperature ends
+sits within 5 % of 0.6 V. A 7-bit trim of the output level, set once at 27 C, brings every
+one of 80 trimmed samples within 1 % from -40 to 125 C at 1.62 and 1.98 V. It powers up
+without overshooting, and its power-down input `en` leaves it drawing 0.23 nA at 27 C.
+These figures come from run A below, on the extracted core.
 
 ## How it works
 
@@ -103,72 +104,77 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), fs
 low R and C). Min and Max are the extremes over the conditions given, Typ is the tt figure,
 and the limit is the specification's. The source column names the netlist and the run:
 
-- A: run E, `make signoff` on a clean clone of commit 6786475: `signoff run
+- A: run G, `.ci/run` (`make check`) on a clean clone of commit 3404cd2: `signoff run
   signoff/visbgr.toml`. The core is simulated from its extracted layout and the start-up
   from its schematic ("extracted"). Signoff's own tables label these figures "schematic",
-  because one listed cell still is. The cells have changed only in comments since.
-- B: `signoff run signoff/bgr_core.toml` in run E, the extracted core alone.
-- M: the model bench in run E, against the transistors of the same run.
-- C: the loop_mimfree bench in run E, extracted core and start-up schematic.
+  because one listed cell still is.
+- B: `signoff run signoff/bgr_core.toml` in run G, the extracted core alone.
+- M: the model bench in run G, against the transistors of the same run.
+- C: the loop_mimfree bench in run G, extracted core and start-up schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| VREF | tt, no mismatch | | 0.6002 V | | 0.594 to 0.606 V | extracted, A |
-| VREF | 5 corners, no mismatch | 0.5970 V | | 0.6002 V | 0.588 to 0.612 V | extracted, A |
-| VREF within 5 % of 0.6 V | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss, fs, ff | 100 % | | | ≥ 95 % | extracted, A |
-| VREF within 3 % of 0.6 V | as above | 96 % | | 98 % | ≥ 95 % (stretch) | extracted, A |
-| VREF sigma, mismatch | as above | 7.26 mV | | 7.89 mV | | extracted, A |
-| Drift, box method | -40 to 125 C, 5 corners | 26.2 ppm/C | 28.1 ppm/C | 28.8 ppm/C | ≤ 60 ppm/C | extracted, A |
-| VREF over temperature | -40 to 125 C, 5 corners | 0.5970 V | | 0.6011 V | | extracted, A |
-| Supply current | tt | | 13.75 uA | | ≤ 25 uA | extracted, A |
-| Supply current | 5 corners | 11.53 uA | | 17.25 uA | | extracted, A |
-| Supply rejection at 10 kHz | 5 corners | 49.0 dB | 55.4 dB | 61.0 dB | ≥ 40 dB | extracted, A |
-| Supply rejection at 1 Hz | 5 corners | 48.0 dB | 76.2 dB | 77.5 dB | | extracted, A |
-| Phase margin, 5 pF on VREF | 5 corners, flattered by the MIM overlap (next row) | 72.4 deg | 77.7 deg | 79.3 deg | ≥ 55 deg | extracted, A |
-| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF | 70.5 deg | 76.3 deg | 78.0 deg | ≥ 55 deg (project) | extracted, C |
-| Unity-gain frequency of the loop | 5 corners | 65 kHz | 77 kHz | 117 kHz | | extracted, A |
-| Gain margin | 5 corners | 11.7 dB | 12.9 dB | 15.7 dB | | extracted, A |
-| DC loop gain | 5 corners | 81.9 dB | 87.8 dB | 89.0 dB | ≥ 60 dB (project) | extracted, A |
-| Start-up, 10 us ramp to 1.62 V, to within 1 % | 5 corners | 41.7 us | 55.6 us | 72.0 us | ≤ 100 us (aim 50) | extracted, A |
-| Start-up of each mismatch sample | the 800 yield samples | 40.4 us | | 80.1 us | ≤ 100 us (project) | extracted, A |
-| Peak VREF during start-up, 10 us ramp | 1.62 and 1.98 V, 5 corners | 0.5997 V | 0.6020 V | 0.6048 V | ≤ 0.66 V (project) | extracted, A |
-| Peak VREF, 1 us and 1 ms ramps | 1.62 and 1.98 V, 5 corners | 0.5974 V | 0.6021 V | 0.6051 V | ≤ 0.66 V (project) | extracted, A |
-| Peak supply current during start-up | every ramp, both supplies, 5 corners | 11.6 uA | | 17.9 uA | ≤ 100 uA (project) | extracted, A |
-| VREF after a 10 ms supply ramp | 5 corners | 0.5970 V | | 0.6002 V | 0.588 to 0.612 V (project) | extracted, A |
-| Recovery from a 30 us dip of VDD to 0.5 V, to within 1 % | 5 corners | 23.4 us | 28.0 us | 28.1 us | ≤ 100 us (project) | extracted, A |
-| Peak VREF after the dip | 5 corners | 0.6088 V | 0.6135 V | 0.6597 V | ≤ 0.66 V (project) | extracted, A |
-| Supply current, en low for 1.1 ms | 5 corners | 0.10 nA | 0.23 nA | 2.85 nA | ≤ 1 nA at tt, ≤ 10 nA (project) | extracted, A |
+| VREF | tt, no mismatch, code 64 | | 0.6011 V | | 0.594 to 0.606 V | extracted, A |
+| VREF | 5 corners, no mismatch, code 64 | 0.5978 V | | 0.6011 V | 0.588 to 0.612 V | extracted, A |
+| VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss, fs, ff | 100 % | | | ≥ 95 % | extracted, A |
+| VREF within 3 % of 0.6 V, untrimmed | as above | 93 % | | 99 % | ≥ 95 % (stretch, missed at -40 C) | extracted, A |
+| VREF sigma, mismatch | as above | 7.95 mV | | 8.69 mV | | extracted, A |
+| VREF within 1 % of 0.6 V after the trim at 27 C | -40 to 125 C, 1.62 and 1.98 V, 20 samples at each of tt, ss, fs, ff | 20 of 20 | | | ≥ 19 of 20 (project) | extracted, A |
+| Same, model estimate | 5000 dies at each of the 5 corners | 100 % | | | ≥ 99 % (project) | model, M |
+| Trim range | -40, 27 and 125 C, 5 corners | -6.28 %, +6.17 % | -6.35 %, +6.23 % | -6.41 %, +6.30 % | ≥ ±6 % (project) | extracted, A |
+| Trim step | every bit's carry, -40, 27 and 125 C, 5 corners | 0.090 % | | 0.116 % | 0.05 to 0.15 % (project) | extracted, A |
+| Drift, box method | -40 to 125 C, 5 corners, code 64 | 21.8 ppm/C | 21.8 ppm/C | 24.2 ppm/C | ≤ 60 ppm/C, ≤ 25 (project) | extracted, A |
+| Drift change, code 0 to 127 | 5 corners | 0.14 ppm/C | | 1.81 ppm/C | ≤ 3 ppm/C (project) | extracted, A |
+| VREF over temperature | -40 to 125 C, 5 corners | 0.5978 V | | 0.6023 V | | extracted, A |
+| Supply current | tt | | 13.73 uA | | ≤ 25 uA | extracted, A |
+| Supply rejection at 10 kHz | 5 corners | 48.3 dB | 53.5 dB | 57.2 dB | ≥ 40 dB | extracted, A |
+| Supply rejection at 1 Hz | 5 corners | 53.0 dB | 91.8 dB | 92.7 dB | | extracted, A |
+| Phase margin, 5 pF on VREF | 5 corners, flattered by the MIM overlap (next row) | 70.9 deg | 76.6 deg | 78.0 deg | ≥ 55 deg | extracted, A |
+| Phase margin without the MIM overlap | 5 corners, 5 pF on VREF | 68.9 deg | 75.2 deg | 76.7 deg | ≥ 55 deg (project) | extracted, C |
+| Unity-gain frequency of the loop | 5 corners | 66 kHz | 77 kHz | 117 kHz | | extracted, A |
+| Gain margin | 5 corners | 11.8 dB | 13.1 dB | 15.8 dB | | extracted, A |
+| DC loop gain | 5 corners | 82.9 dB | 88.2 dB | 89.5 dB | ≥ 60 dB (project) | extracted, A |
+| Start-up, 10 us ramp to 1.62 V, to within 1 % | 5 corners | 45.5 us | 52.1 us | 66.2 us | ≤ 100 us (aim 50) | extracted, A |
+| Start-up of each mismatch sample | the 800 yield samples | 44.4 us | | 71.5 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF during start-up, 10 us ramp | 1.62 and 1.98 V, 5 corners | 0.6010 V | 0.6036 V | 0.6076 V | ≤ 0.66 V (project) | extracted, A |
+| Peak VREF, 1 us and 1 ms ramps | 1.62 and 1.98 V, 5 corners | 0.5979 V | 0.6035 V | 0.6079 V | ≤ 0.66 V (project) | extracted, A |
+| Peak supply current during start-up | every ramp, both supplies, 5 corners | 11.5 uA | | 21.6 uA | ≤ 100 uA (project) | extracted, A |
+| VREF after a 10 ms supply ramp | 5 corners | 0.5978 V | | 0.6011 V | 0.588 to 0.612 V (project) | extracted, A |
+| Recovery from a 30 us dip of VDD to 0.5 V, to within 1 % | 5 corners | 23.3 us | 27.9 us | 28.8 us | ≤ 100 us (project) | extracted, A |
+| Peak VREF after the dip | 5 corners | 0.6111 V | 0.6194 V | 0.6590 V | ≤ 0.66 V (project) | extracted, A |
+| Supply current, en low for 1.1 ms | 5 corners | 0.12 nA | 0.23 nA | 3.09 nA | ≤ 1 nA at tt, ≤ 10 nA (project) | extracted, A |
 | VREF, en low | 5 corners | | | 0.0003 mV | ≤ 10 mV (project) | extracted, A |
-| en left undriven | 5 corners | | | 0.001 mV on en, 2.84 nA | ≤ 100 mV, ≤ 10 nA (project) | extracted, A |
-| Wake, en rising with VDD steady, to within 1 % | 5 corners | 30.6 us | 40.0 us | 63.1 us | ≤ 100 us (aim 50, project) | extracted, A |
-| Peak VREF on waking | 5 corners | 0.5998 V | 0.6019 V | 0.6065 V | ≤ 0.66 V (project) | extracted, A |
-| Peak supply current in the mode changes | 6 cases, 5 corners | 11.5 uA | | 37.1 uA | ≤ 100 uA (project) | extracted, A |
+| en left undriven | 5 corners | | | 0.001 mV on en, 3.10 nA | ≤ 100 mV, ≤ 10 nA (project) | extracted, A |
+| Trim pins left undriven, their levels summed | 5 corners | | | 0.0001 mV | ≤ 100 mV (project) | extracted, A |
+| Wake, en rising with VDD steady, to within 1 % | 5 corners | 28.0 us | 37.1 us | 57.6 us | ≤ 100 us (aim 50, project) | extracted, A |
+| Peak VREF on waking | 5 corners | 0.6011 V | 0.6033 V | 0.6108 V | ≤ 0.66 V (project) | extracted, A |
+| Peak supply current in the mode changes | 6 cases, 5 corners | 11.6 uA | | 36.5 uA | ≤ 100 uA (project) | extracted, A |
 | Output noise density at 1 kHz | tt | | 1.44 uV/rtHz | | ≤ 1 uV/rtHz (stretch, missed) | extracted, A |
-| Offset gain dVREF/dVos | 5 corners | 8.436 V/V | 8.441 V/V | 8.451 V/V | | extracted, A |
+| Offset gain dVREF/dVos | 5 corners | 8.382 V/V | 8.394 V/V | 8.397 V/V | | extracted, A |
 | Tap ratio k = v(ta)/v(na) | 5 corners | | 0.708 | | | extracted, A |
-| Phase margin of the drawn core alone | 5 corners, 5 pF on VREF, flattered by the MIM overlap | 72.4 deg | 77.7 deg | 79.3 deg | ≥ 55 deg | extracted, B |
-| Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.074 mV | | 0.22 mV | ≤ 2 mV | model and extracted, M |
-| Core area | `bgr_core`, 525.4 x 130.7 um | | 68 686 um² | | reported | layout, B |
+| Model against transistors, largest VREF error from -40 to 125 C | 5 corners | 0.055 mV | | 0.166 mV | ≤ 2 mV | model and extracted, M |
+| Model's code map against transistors, all 128 codes | 5 corners | 0.002 step | | 0.10 step | ≤ 0.25 step (project) | model and extracted, M |
+| Core area | `bgr_core`, 601.1 x 135.9 um | | 81 710 um² | | reported | layout, B |
 
 The peaks are the highest VREF and supply current of each bench's transient: startup
 (10 us ramp), ramps (1 us and 1 ms), rampdip (10 ms ramp, then the dip), wake and modes.
-The dip's peak at fs_hot is 0.3 mV inside its row (the design failures' note 26).
+The dip's peak at fs_hot is 1 mV inside its row (the design failures' notes 26 and 27).
 
 ## Using it
 
-Drive `en` from 1.8 V logic on the same VDD. The figures here are run A's (extracted core).
+Drive `en` and `trim[6:0]` from 1.8 V logic on the same VDD. The figures here are run A's (extracted core).
 With `en` high the reference starts on its own
 as VDD rises, from any ramp between 1 us and 10 ms, and VREF is within 1 % of its final
-value 100 us after the start of a 10 us ramp to 1.62 V (72 us at the slowest corner). VREF
-rises without overshoot: it peaks at 0.605 V at most on every ramp, and at 0.66 V after a
+value 100 us after the start of a 10 us ramp to 1.62 V (66 us at the slowest corner). VREF
+rises without overshoot: it peaks at 0.608 V at most on every ramp, and at 0.659 V after a
 30 us dip of VDD to 0.5 V. The ADC must still not convert until VREF has settled.
 
 Pull `en` low to power the reference down. VREF falls to vss, and the supply current falls
-to 0.23 nA at 27 C and 2.85 nA at most at 125 C after 1 ms. `en` may be pulsed or ramped
+to 0.23 nA at 27 C and 3.09 nA at most at 125 C after 1 ms. `en` may be pulsed or ramped
 slowly: a pulse low of 1 us or 10 us, `en` rising during the supply ramp, `en` low through a
 supply dip, and `en` ramped up or down over 1 ms each end fully on or fully off, with no
 state in between and no supply current above 37 uA on the way. After `en` rises, VREF is
-within 1 % by 100 us (63 us at the slowest corner). Left undriven, `en` is held low by a
+within 1 % by 100 us (58 us at the slowest corner). Left undriven, `en` is held low by a
 keeper (0.42/8 nfet, at most 5 to 6 uA for your driver to overcome while it switches), so
 the reference stays off.
 
@@ -186,10 +192,10 @@ loop and was present in every figure above.
 ## Mismatch and yield
 
 VREF's spread is set by the amplifier. Its input offset sigma is 0.85 to 0.88 mV (30 seeded
-runs of `bgr_amp` alone, model bench of run E), and through the offset gain that is 7.2 to
-7.4 mV of the 7.3 to 7.9 mV of VREF sigma. A mirror string's sigma is 0.10 to 0.18 % and a
-pnp unit's VEB sigma 0.08 to 0.13 mV. The spread is kept inside 5 % at every corner: the
-samples of the 800 read 0.5804 to 0.6226 V.
+runs of `bgr_amp` alone, model bench of run A), and through the offset gain that is 7.1 to
+7.4 mV of the 7.95 to 8.69 mV of VREF sigma. A mirror string's sigma is 0.10 to 0.18 % and a
+pnp unit's VEB sigma 0.07 to 0.12 mV. The spread is kept inside 5 % at every corner: the
+samples of the 800 read 0.5773 to 0.6217 V.
 
 The model's estimates (labelled estimates, from 5000 random dies each) sit beside the
 100-sample runs below. Both are at 1.62 V. The model draws each device's error from the
@@ -197,21 +203,20 @@ sigma fitted at that process corner, and the 100-sample runs come from the same 
 
 | Group | VREF sigma, 100 samples | VREF sigma, model estimate | Within 5 %, 100 samples | Within 5 %, model estimate | Within 3 %, 100 samples | Within 3 %, model estimate |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 7.74 mV | 8.27 mV | 100 % | 99.9 % | 96 % | 96.2 % |
-| tt, 125 C | 7.26 mV | 7.71 mV | 100 % | 100 % | 97 % | 98.1 % |
-| ss, -40 C | 7.89 mV | 8.49 mV | 100 % | 99.9 % | 97 % | 95.8 % |
-| ss, 125 C | 7.31 mV | 7.83 mV | 100 % | 100 % | 98 % | 98.0 % |
-| fs, -40 C | 7.81 mV | 8.25 mV | 100 % | 99.9 % | 97 % | 96.2 % |
-| fs, 125 C | 7.33 mV | 7.74 mV | 100 % | 100 % | 98 % | 97.8 % |
-| ff, -40 C | 7.72 mV | 8.16 mV | 100 % | 99.9 % | 97 % | 96.1 % |
-| ff, 125 C | 7.26 mV | 7.64 mV | 100 % | 100 % | 98 % | 98.0 % |
+| tt, -40 C | 8.57 mV | 8.26 mV | 100 % | 99.96 % | 95 % | 96.9 % |
+| tt, 125 C | 7.95 mV | 7.71 mV | 100 % | 99.98 % | 99 % | 97.9 % |
+| ss, -40 C | 8.69 mV | 8.50 mV | 100 % | 99.96 % | 93 % | 96.6 % |
+| ss, 125 C | 7.99 mV | 7.84 mV | 100 % | 99.98 % | 99 % | 97.9 % |
+| fs, -40 C | 8.61 mV | 8.22 mV | 100 % | 99.96 % | 95 % | 97.1 % |
+| fs, 125 C | 8.03 mV | 7.76 mV | 100 % | 99.98 % | 99 % | 97.8 % |
+| ff, -40 C | 8.56 mV | 8.14 mV | 100 % | 99.94 % | 95 % | 96.6 % |
+| ff, 125 C | 7.96 mV | 7.65 mV | 100 % | 99.98 % | 99 % | 97.7 % |
 
 The ss group is the ss_cold corner's process (high R and C), and the fs and ff groups are
 those of fs_hot and ff_hot (low R and C). A 100-sample sigma carries about 7 % of sampling
-error of its own. Before the power-down work the same samples read 8.1 to 9.2 mV and the
-amplifier's offset 0.91 to 0.93 mV. The power-down work replaced the buffer's clamps, moved
-the PMOS sources to vddc and added switches on the first stage's outputs; which of these
-lowered the offset was not traced.
+error of its own. The 3 % share at -40 C (93 to 95 of 100) sits under the model's estimate
+of 96.6 to 97.1 %. The samples are drawn afresh whenever the netlist changes, and run E's
+read 96 to 98 % on the same seeds; the trim below removes this spread.
 
 ![VREF of the yield samples, with the model's estimate](plots/yield.png)
 
@@ -229,8 +234,8 @@ R2's 2.4 uA with under 30 uV across it. Bits 3 to 6 are whole res_high_po_2p85 u
 steps each (33.41 um), placed beside R2's units. Their share of head resistance is 3 %, so
 their temperature coefficient follows R2's. Bits 0 to 2 are res_high_po_5p73 pieces, each
 one switch's on-resistance longer than its weight. No switch is in series with a
-resistance the size of one step. The drift therefore moves by under 2 ppm/C between codes 0
-and 127.
+resistance the size of one step. The drift therefore moves by at most 1.8 ppm/C between
+codes 0 and 127 (run G, fs_hot).
 
 Drive the trim pins from 1.8 V logic on the same VDD. A keeper holds an undriven pin low,
 so a part with its trim pins left open runs at code 0, about 6.3 % under 0.6 V.
@@ -239,13 +244,17 @@ so a part with its trim pins left open runs at code 0, about 6.3 % under 0.6 V.
 
 | Corner | Code 0, 27 C | Code 127, 27 C | Range, low and high | Step, smallest and largest | Drift at codes 0, 64, 127 |
 |---|---|---|---|---|---|
-TRIMROWS
+| tt | 0.5629 V | 0.6386 V | -6.35 %, +6.23 % | 0.092 %, 0.112 % | 21.9, 21.8, 22.0 ppm/C |
+| ss_cold | 0.5635 V | 0.6402 V | -6.41 %, +6.30 % | 0.093 %, 0.113 % | 21.6, 22.0, 22.7 ppm/C |
+| fs_hot | 0.5630 V | 0.6387 V | -6.34 %, +6.21 % | 0.092 %, 0.116 % | 23.6, 24.2, 25.4 ppm/C |
+| ff_cold | 0.5623 V | 0.6371 V | -6.28 %, +6.17 % | 0.090 %, 0.113 % | 22.9, 22.8, 22.2 ppm/C |
+| ff_hot | 0.5623 V | 0.6371 V | -6.28 %, +6.17 % | 0.090 %, 0.113 % | 22.9, 22.8, 22.2 ppm/C |
 
 The range and steps are the least and largest over -40, 27 and 125 C. The trim-map bench
 reads each bit's carry (code 2^k − 1 to 2^k) and the end codes. The segments are in series,
 so every carry of bit k steps by the same amount, and these codes bound every step of the
 map. The model's code map, from fits of each trim piece's own head and body and of the
-shunt's on-resistance, agrees with all 128 codes of the transistors within MAPERR of a step
+shunt's on-resistance, agrees with all 128 codes of the transistors within 0.10 of a step
 (`trim_map_agreement`).
 
 ![Trim map](plots/trim_map.png)
@@ -271,25 +280,45 @@ to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 
 | Corner | R2 trim, within 1 % | R2 trim, within 0.5 % | R2 trim, worst error | R0 trim, within 1 % | R0 trim, within 0.5 % |
 |---|---|---|---|---|---|
-ESTROWS
+| tt | 100.0 % | 97.7 % | 0.67 % | 93.0 % | 53.7 % |
+| ss_cold | 100.0 % | 97.5 % | 0.69 % | 91.2 % | 51.2 % |
+| fs_hot | 100.0 % | 96.9 % | 0.70 % | 92.9 % | 52.1 % |
+| ff_cold | 100.0 % | 97.8 % | 0.68 % | 94.2 % | 55.3 % |
+| ff_hot | 100.0 % | 97.8 % | 0.68 % | 94.2 % | 55.3 % |
 
 After the R2 trim, what is left is the tap ratios' mismatch (an error in proportion to VEB),
 the supply sensitivity (52.8 dB at DC at fs, 125 C) and the resolution of one step.
 
 ### Trimmed accuracy on transistors
 
-SEARCHTEXT
+The trim-search bench runs the same procedure on transistors. At each yield corner's
+process it trims 20 seeded mismatch samples (seeds 1 to 20) at 27 C and 1.8 V, using the
+designed 0.1 % step as its map, and then reads each sample at -40, -10, 10, 27, 40, 60, 90
+and 125 C at 1.62 and 1.98 V (run G, extracted core, start-up schematic).
+
+| Corner | Untrimmed VREF at 27 C | Codes chosen | Within 1 % | Within 0.5 % | Worst error | Model estimate, within 1 % and 0.5 % |
+|---|---|---|---|---|---|---|
+| tt | 0.5843 to 0.6201 V | 33 to 93 | 20 of 20 | 18 of 20 | 0.68 % | 100.0 %, 97.7 % |
+| ss_cold | 0.5854 to 0.6215 V | 31 to 91 | 20 of 20 | 18 of 20 | 0.73 % | 100.0 %, 97.5 % |
+| fs_hot | 0.5847 to 0.6201 V | 33 to 92 | 20 of 20 | 18 of 20 | 0.66 % | 100.0 %, 96.9 % |
+| ff_hot | 0.5831 to 0.6190 V | 34 to 95 | 20 of 20 | 18 of 20 | 0.72 % | 100.0 %, 97.8 % |
+
+The procedure took two reads for most samples, three where the first code missed the
+target by more than half a step, and one where mid-code was already the nearest. The same
+two samples (seeds 6 and 14) fall outside 0.5 % at every corner, both at 125 C. Seed 6 has
+the highest untrimmed VREF of the 20. Untrimmed, the same design leaves 96.6 to 97.9 % of
+dies within 3 % (model estimate at 1.62 V, -40 and 125 C).
 
 ## Noise
 
-The output noise density at 1 kHz is 1.44 uV/rtHz at tt (`.noise` of the whole circuit). The
-model splits it by source at the same point:
+The output noise density at 1 kHz is 1.44 uV/rtHz at tt (`.noise` of the whole circuit, run A). The
+model splits it by source at the same point (model bench of run A):
 
 | Source | At 1 kHz, tt | Where it comes from |
 |---|---|---|
-| Amplifier | 1.04 uV/rtHz | its input noise times the offset gain |
-| pnp pair | 0.84 uV/rtHz | Q1 and the Q2 array |
-| Resistors | 0.53 uV/rtHz | thermal noise of the tap sections, R0 and R2 |
+| Amplifier | 1.03 uV/rtHz | its input noise times the offset gain |
+| pnp pair | 0.83 uV/rtHz | Q1 and the Q2 array |
+| Resistors | 0.52 uV/rtHz | thermal noise of the tap sections, R0 and R2 |
 | Mirror | 0.17 uV/rtHz | the three strings |
 | Sum | 1.44 uV/rtHz | the model's estimate (the `.noise` run reads 1.44 uV/rtHz) |
 
@@ -298,7 +327,7 @@ with each device's share printed, puts 0.91 uV/rtHz in the amplifier's NMOS load
 and 0.68 uV/rtHz in Q1, nearly all of it Q1's flicker noise. The stretch row of 1 uV/rtHz would need both of them
 lowered.
 
-Integrated from 0.1 Hz to 10 kHz, the model estimates 153 uV rms at tt and 143 to 167 uV rms
+Integrated from 0.1 Hz to 10 kHz, the model estimates 152 uV rms at tt and 142 to 166 uV rms
 over the five corners, most of it flicker noise below 100 Hz. This is an estimate from the
 blocks' fitted densities, not a transient measurement. If your ADC averages over a long
 window, the flicker noise sets what averaging can remove.
@@ -367,7 +396,7 @@ corner and fits:
 It then runs the transistors' VREF from -40 to 125 C (`.dc temp`, the drawn core extracted)
 and prints `err_mv`, the largest |model − transistors|. It also prints `gradient_shift_mv`,
 VREF's largest shift from -40 to 125 C under a 0.1 % sheet gradient across the resistor
-array in x or in y, each resistor's error taken at its drawn centroid (0.027 mV in run A).
+array in x or in y, each resistor's error taken at its drawn centroid (0.032 mV in run A).
 The estimates are printed with names
 ending in `_est`. They are the yield within 5 % and 3 % and VREF's mean and sigma at
 1.62 V, -40 and 125 C from 5000 random dies, the offset gain, and the noise density at 1 kHz
@@ -375,22 +404,21 @@ and integrated over 0.1 Hz to 10 kHz.
 
 | Corner | err_mv | Offset gain estimate | Noise at 1 kHz, estimate | Noise 0.1 Hz to 10 kHz, estimate |
 |---|---|---|---|---|
-| tt | 0.074 | 8.443 V/V | 1.44 uV/rtHz | 153 uV rms |
-| ss_cold | 0.096 | 8.440 V/V | 1.35 uV/rtHz | 143 uV rms |
-| fs_hot | 0.225 | 8.405 V/V | 1.50 uV/rtHz | 160 uV rms |
-| ff_cold | 0.104 | 8.442 V/V | 1.34 uV/rtHz | 143 uV rms |
-| ff_hot | 0.104 | 8.451 V/V | 1.57 uV/rtHz | 167 uV rms |
+| tt | 0.079 | 8.397 V/V | 1.44 uV/rtHz | 152 uV rms |
+| ss_cold | 0.055 | 8.398 V/V | 1.34 uV/rtHz | 142 uV rms |
+| fs_hot | 0.166 | 8.398 V/V | 1.50 uV/rtHz | 160 uV rms |
+| ff_cold | 0.119 | 8.388 V/V | 1.33 uV/rtHz | 143 uV rms |
+| ff_hot | 0.119 | 8.400 V/V | 1.56 uV/rtHz | 166 uV rms |
 
-The offset bench measures 8.436 to 8.451 V/V on the transistors.
+The offset bench measures 8.382 to 8.397 V/V on the transistors.
 
 The planted fault `r0_piece_short` draws R0's piece 1.5 um short in both the schematic and
-the layout. VREF then rises by about 5 mV (0.6044 V at tt), and the model, which keeps the
-designed length, misses its row (run A's faults check; 5.37 to 5.47 mV in the run of
-commit 69c7f71). Every transistor
-row still holds with the fault in place. The drift reads up to 43.2 ppm/C, and the yield
-groups keep 100 of 100 samples within 5 % (`signoff sim` of every transistor bench at the
-five corners and of the yield rows, extracted core, in a copy of the project with the patch
-applied).
+the layout. VREF then rises by about 4 mV, and the model, which keeps the designed length,
+misses its row (the faults check of run A). The fault `trim_unit_short` draws the first unit
+of the trim's bit 6 0.81 um short in both, which takes about 0.37 of a step from bit 6. LVS
+still matches and the trim-map rows still hold, but the model's code map, from the designed
+sizes, misses trim_map_agreement (0.372 step at code 63 in a hand run of the model bench at
+tt on the schematic with the patch applied; the faults check of run A).
 
 ![Model against the transistors](plots/model_agreement.png)
 
@@ -398,7 +426,7 @@ applied).
 
 The curves are drawn by `make plots` from the spec folder of run A (extracted core,
 start-up schematic), which each plot names. The start-up curve shows the 10 us ramp to both
-supplies at every corner.
+supplies at every corner. The trim map is in Trim above.
 
 ![VREF over temperature](plots/vref_temp.png)
 ![Loop gain at the corner of the lowest phase margin](plots/loop.png)
@@ -409,9 +437,12 @@ supplies at every corner.
 
 ![bgr_core layout](plots/bgr_core_layout.png)
 
-The drawn core measures 525.4 x 130.7 um (68 686 um²). The pnp array is a 3 x 3 common
-centroid (Q1 in the centre) in a ring of 16 dummies, with the power-down switches
-(`bgr_power`) standing on it. The resistor units sit in two rows with end dummies and the
+The drawn core measures 601.1 x 135.9 um (81 710 um²), 19 % more than before the trim. The
+pnp array is a 3 x 3 common centroid (Q1 in the centre) in a ring of 16 dummies, with the
+power-down switches (`bgr_power`) standing on it. The trim (`bgr_trim`, 72.7 x 111.1 um)
+stands between the pnp array and the resistor array, its 2p85 units in a row against R2's
+side group in the array's orientation, with dummies at the row's ends, over the seven
+shunts and the fine pieces. The resistor units sit in two rows with end dummies and the
 tap capacitors beside them: R1A and R1B interdigitated, R0 and R2 in two mirrored side
 groups and the centre column, so every resistor's centroid lies on the array's centre
 column. Every resistor's guard ring is strapped to vss. M1 to M3 are one interleaved column
@@ -420,5 +451,5 @@ interdigitated, the buffer, Cc, the bias cell and its power-down switches. The b
 in one row over a channel of met2 tracks and are wired by straight met3 drops. The PMOS
 sources of the mirror and the amplifier run on the switched rail vddc, and every n-well on
 vdd. The core is DRC and LVS clean and is extracted by Magic with wiring capacitance for
-every bench above. The coupling from out to the taps reads 0.195 fF to ta and 0.200 fF to
-tb (run E).
+every bench above. The coupling from out to the taps reads 0.195 fF to ta and 0.195 fF to
+tb (run A).
