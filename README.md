@@ -8,11 +8,11 @@ amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on tap
 there is no right-half-plane zero and no nulling resistor to drift over corners. It powers
 up without overshoot, from any supply ramp and after a dip, and has a power-down input
 `en` that leaves it drawing under 4 nA at every corner. A 7-bit trim of the output level,
-`trim[6:0]`, scales R2 in 0.1 % steps, so that one read and one write at 27 C bring VREF
-within 1 % of 0.6 V over temperature and supply (run G below, extracted core).
+`trim[6:0]`, scales R2 in 0.1 % steps, so that one trim at 27 C (two or three reads) brings
+VREF within 1 % of 0.6 V over temperature and supply (run G below, extracted core).
 
 The whole circuit is built as transistors, and the core (`bgr_core`), its power-down
-switches included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
+switches and trim included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
 locked row and every project row, the stretch rows aside, is met at the five corners on
 the extracted core with the start-up as a schematic, and a Python model of VREF built from block fits agrees with the
 transistors within 0.17 mV and its code map with the trim's within 0.10 step (run G). The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
@@ -190,7 +190,10 @@ run G it read:
 - `make` runs the main bench (dc) at the typical corner and prints VREF and the supply current.
 - `make check` is what CI runs (`.ci/run` installs the Python packages first): the tests
   (`pytest`), `make layout`, then `signoff run` on every configuration in `signoff/`
-  (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit).
+  (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit). It took 1085 s on 8 cores
+  (`.ci/run` on a clean clone of commit 2de615f), most of it the yield bench's 800 runs and
+  the modes bench, whose rows come first among the project's own so that its runs overlap
+  the yield samples.
 - `make layout` writes `build/gds/bgr_core.gds` and `doc/plots/bgr_core_layout.png`, extracts
   the core and prints the centroids and couplings above. It fails if the extraction does.
 - `make gds` writes the GDS alone. The planted layout faults build with it, because the
@@ -214,7 +217,7 @@ it is installed, with ngspice, Magic, Netgen, KLayout and the sky130A kit under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. A pending row keyed to one of signoff's own checks (`visbgr:spec:ROW`) would leave it at
 SIGNOFF OPEN at best; the rows in `signoff/pending` today are the project's own (stretch
-rows, the plan's targets and budgets, CI's time and the extraction's MIM overlap), and both
+rows, the plan's targets and budgets, and the extraction's MIM overlap), and both
 configurations end in SIGNOFF PASS in run G.
 
 ## Where things are

@@ -287,7 +287,7 @@ to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 | ff_hot | 100.0 % | 97.8 % | 0.68 % | 94.2 % | 55.3 % |
 
 After the R2 trim, what is left is the tap ratios' mismatch (an error in proportion to VEB),
-the supply sensitivity (52.8 dB at DC at fs, 125 C) and the resolution of one step.
+the supply sensitivity (53.0 dB at DC at fs, 125 C) and the resolution of one step.
 
 ### Trimmed accuracy on transistors
 
