@@ -250,12 +250,13 @@ so a part with its trim pins left open runs at code 0, about 6.3 % under 0.6 V.
 | ff_cold | 0.5623 V | 0.6371 V | -6.28 %, +6.17 % | 0.090 %, 0.113 % | 22.9, 22.8, 22.2 ppm/C |
 | ff_hot | 0.5623 V | 0.6371 V | -6.28 %, +6.17 % | 0.090 %, 0.113 % | 22.9, 22.8, 22.2 ppm/C |
 
-The range and steps are the least and largest over -40, 27 and 125 C. The trim-map bench
+The table comes from the trimmap and drift benches of run G (extracted core, start-up
+schematic). The range and steps are the least and largest over -40, 27 and 125 C. The trim-map bench
 reads each bit's carry (code 2^k − 1 to 2^k) and the end codes. The segments are in series,
 so every carry of bit k steps by the same amount, and these codes bound every step of the
 map. The model's code map, from fits of each trim piece's own head and body and of the
 shunt's on-resistance, agrees with all 128 codes of the transistors within 0.10 of a step
-(`trim_map_agreement`).
+(`trim_map_agreement`, model bench of run G against the extracted core).
 
 ![Trim map](plots/trim_map.png)
 
@@ -274,8 +275,8 @@ shunt's on-resistance, agrees with all 128 codes of the transistors within 0.10 
 
 Trimming R0 alone changes only the PTAT term. A die whose error is the amplifier's offset
 is then right at 27 C only, and the rest becomes drift. Scaling R2 moves the PTAT and CTAT
-terms together, so each die keeps its own drift curve. The model's estimates below come
-from the same 5000 dies at each corner, each trimmed at 27 C and 1.8 V, then read from -40
+terms together, so each die keeps its own drift curve. The model's estimates below (model
+bench of run G, estimates) come from the same 5000 dies at each corner, each trimmed at 27 C and 1.8 V, then read from -40
 to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 
 | Corner | R2 trim, within 1 % | R2 trim, within 0.5 % | R2 trim, worst error | R0 trim, within 1 % | R0 trim, within 0.5 % |
