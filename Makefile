@@ -11,10 +11,11 @@ LABEL  ?=
 
 .PHONY: all check test signoff sim layout gds devices crossings plots
 
-all:
+# the drawn core's GDS first: signoff extracts it for every bench
+all: gds
 	signoff sim $(CONFIG) dc --corner tt
 
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 devices:

@@ -9,8 +9,10 @@ from wrdata import data_path, read_table
 VREF_TARGET = 0.6      # V, the reference's nominal value
 WINDOW = 20e-6         # s, the final value is averaged over the run's last 20 us
 BAND = 0.01            # settled when within 1% of the final value
-REACHED = 0.03         # V, 5% of 0.6 V: the trace reached the reference
+REACHED = 0.03         # V, 5% of 0.6 V: the yield row's band
 WITHIN_3PCT = 0.018    # V, 3% of 0.6 V
+PARKED = 0.3           # V, under this the core runs at under half its current: the dead zone
+RUNAWAY = 0.9          # V, over this VREF is not regulated at all
 
 
 class TraceError(Exception):
@@ -56,11 +58,18 @@ def last_exit_from_band(t, v, final):
 
 
 def settle_time(t, v, final, origin=0.0):
-    """Settling time (s) by the definition above, counted from origin (s)."""
-    if abs(final - VREF_TARGET) > REACHED:
+    """Settling time (s) into the band about the trace's own final value, counted from origin
+    (s); the run's length from origin where the final value is parked in the dead zone or
+    runs away, since such a trace never settles. An untrimmed sample's offset is neither."""
+    if not PARKED <= final <= RUNAWAY:
         return float(t[-1]) - origin
     after = t >= origin
     return max(0.0, last_exit_from_band(t[after], v[after], final) - origin)
+
+
+def peak_over_final(t, v, final, origin=0.0):
+    """Highest VREF from origin on, in % over the trace's own final value."""
+    return float((np.max(v[t >= origin]) / final - 1) * 100)
 
 
 def main(argv):
@@ -92,6 +101,7 @@ def main(argv):
         print(f"in5pct = {int(abs(final - VREF_TARGET) <= REACHED)}")
         print(f"in3pct = {int(abs(final - VREF_TARGET) <= WITHIN_3PCT)}")
     print(f"settle_us = {settle_time(t, v, final, origin) * 1e6:.4g}")
+    print(f"peak_rel_pct = {peak_over_final(t, v, final, origin):.4g}")
     return 0
 
 

@@ -9,6 +9,8 @@ cload vref 0 5p
 .csparam vhalf={vdd/2}
 .control
 * inner nets of the drawn core by their extracted names
+* (signoff keeps no schematic name inside a drawn cell, so this bench runs on the
+* extracted core alone; --schematic stops at the missing vectors)
 save v(vref) i(vsup) v(xdut.bias) v(xdut.st) v(xdut.xcore.xamp_xo) v(xdut.xcore.xamp_xd) v(xdut.xcore.xamp_pc)
 * steps of at most 0.2 us resolve the 1% band's last crossing
 tran 0.2u 300u 0 0.2u

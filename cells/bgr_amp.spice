@@ -77,8 +77,8 @@ xcgo o1 pc xo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 * clamps on xd and xo, tied to pc
 * A sense device, 1/16 of the common-gate one, sinks 1/16 of a bias unit and lets the
 * clamp source current once its node falls to where the common-gate device would carry
-* a quarter of its 1 uA. A start-up step on out then cannot pull the node below pc and
-* leave the loop uncompensated.
+* a quarter of its 1 uA (a design estimate, not measured alone). A start-up step on out
+* then cannot pull the node below pc and leave the loop uncompensated.
 xsd qd pc xd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqd qd kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkd xd qd vddc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

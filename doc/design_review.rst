@@ -200,3 +200,57 @@ status is that of the last signoff run named in the README.
      - Binary shunts at the bottom of R2: bits 3 to 6 in whole 2p85 units (3 % head), bits 0 to 2 in 5p73 pieces each a switch's on-resistance long, switches W = 100 um; the model fits each piece's head and body and the switch's on-resistance.
      - trimmap bench at every corner: rows trim_range_low and trim_range_high (≥ 6 %), trim_step_max (≤ 0.15 %), trim_step_min (≥ 0.05 %), trim_drift_change (≤ 3 ppm/C): -6.28 % and +6.17 % at least, steps 0.090 to 0.116 %, 1.81 ppm/C at most (run G, extracted core); model bench: trim_map_agreement (≤ 0.25 step over all 128 codes, 0.10 at most in run G); planted fault trim_unit_short fails trim_map_agreement.
      - Closed
+   * - S5
+     - A partial supply dip winds the loop up: VDD to 1.1 V for 30 us peaked at 0.98 V at tt; the headroom flag h saw the dip but gated only the pull-down.
+     - High
+     - Not landed. A first cut held the first stage firmly while h is high (an lvt hold switch beside the start-up's own), which brought the family to 0.64 V at four corners but left the 0.9 V dip at ss_cold at 0.90 V and broke operating points elsewhere (doc/failures.md, notes 29, 39 and 40).
+     - A dips bench (the family of the plan) was written and run on that working copy; it lands with the fix.
+     - Open
+   * - S6
+     - The start-up's peak rows hold only on the nominal sample: 52 of 100 samples at fs_hot peaked over 0.66 V after the benched dip.
+     - High
+     - Not landed. A bias flag that also reads the cell's NMOS side was tried (notes 33 and 40); a seeded peaks bench of 30 samples a corner cost about 3000 s of simulation, over CI's budget as it stands.
+     - The yield bench's settle.py now prints each sample's peak over its own settled VREF (peak_rel_pct), with tests, ready for a row.
+     - Open
+   * - S7
+     - en pulses shorter than the benched 1 us overshoot to about 0.67 V at fs_hot.
+     - Medium
+     - Not landed. A working copy that stretched every en low pulse to about 7 us before the core held the pulses to 0.66 V at most (note 34).
+     - none on main
+     - Open
+   * - R28
+     - The README claimed more than was run and did not open with its diagram.
+     - Low
+     - The README opens with what the IP is, the cases its start-up claims rest on (and those not held), its block diagram and its results.
+     - Reading.
+     - Closed
+   * - R30
+     - A short en low leaves the core released on a dead bias.
+     - High
+     - Not landed; see S7.
+     - none on main
+     - Open
+   * - R31
+     - A bound on pg's level cannot hold 0.66 V without clipping the operating point.
+     - Medium
+     - No bound on pg is built; the first cut's fix was a hold of the first stage (see S5).
+     - none on main
+     - Open
+   * - R33
+     - The peak rows run on one nominal die at mid-code, and the dip family has gaps.
+     - High
+     - Not landed; see S5 and S6.
+     - none on main
+     - Open
+   * - R35
+     - The yield bench read a healthy sample settling 5.09 % high as parked.
+     - Medium
+     - settle.py reports the run's length only for a final value under 0.3 V (the core at under half its current) or over 0.9 V, and measures settling against each sample's own final value.
+     - tests/test_settle.py: a trace settling at 0.63 V gives its settle time, one at 0.26 V and one at 1.2 V the run's length; yield_settle on the 800 yield samples.
+     - Closed
+   * - R36
+     - The startup bench runs only on the extracted core.
+     - Low
+     - Not changed: signoff keeps no schematic name inside a drawn cell, so the common-gate figure, which needs the buffer's nodes, is taken on the extracted core alone; the deck says so.
+     - signoff sim of the startup bench without --schematic; with it the bench stops at the missing vectors.
+     - Closed, with the reason

@@ -58,14 +58,14 @@ def test_first_order_settling(tmp_path):
 def test_first_order_levels(tmp_path):
     t = times()
     got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.6, t)), "--levels"))
-    assert list(got) == ["vref", "in5pct", "in3pct", "settle_us"]
+    assert list(got) == ["vref", "in5pct", "in3pct", "settle_us", "peak_rel_pct"]
     assert got["vref"] == pytest.approx(0.6, abs=1e-6)
     assert (got["in5pct"], got["in3pct"]) == (1, 1)
 
 
 @pytest.mark.parametrize("level, in5, in3, settles", [
     (0.62, 1, 0, True), (0.58, 1, 0, True),     # 3.3% off, above and below
-    (0.64, 0, 0, False), (0.56, 0, 0, False),   # 6.7% off: never reached the reference
+    (0.64, 0, 0, True), (0.56, 0, 0, True),     # 6.7% off: outside the yield band, yet settled
     (0.61, 1, 1, True),
 ])
 def test_levels_flags(tmp_path, level, in5, in3, settles):
@@ -89,6 +89,48 @@ def test_parked_low_reports_run_length(tmp_path):
     assert got["vref"] == pytest.approx(0.18, abs=1e-6)
     assert got["settle_us"] == pytest.approx(300)
     assert got["in5pct"] == 0
+
+
+# The parked-state guard tells the dead zone from an untrimmed offset.
+def test_settles_high_sample(tmp_path):
+    # a healthy sample 5 % high settles like any other
+    t = times()
+    got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.63, t)), "--levels"))
+    assert got["settle_us"] == pytest.approx(T_1PCT * 1e6, rel=0.02)
+    assert got["in5pct"] == 0
+
+
+def test_parked_sample_reports_run_length(tmp_path):
+    t = times()
+    got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.26, t)), "--levels"))
+    assert got["settle_us"] == pytest.approx(300)
+
+
+def test_runaway_reports_run_length(tmp_path):
+    t = times()
+    got = figures(run(write(tmp_path / "vref.dat", t, first_order(1.2, t)), "--levels"))
+    assert got["settle_us"] == pytest.approx(300)
+
+
+@pytest.mark.parametrize("final, peak, expected_pct", [
+    (0.6, 0.66, 10.0),      # 10 % over its own final value
+    (0.63, 0.66, 4.762),    # a sample 5 % high: the same peak is under 5 % over its own value
+    (0.6, 0.6, 0.0),
+])
+def test_peak_over_own_final(tmp_path, final, peak, expected_pct):
+    knots = [(0, 0), (10e-6, peak), (20e-6, final), (300e-6, final)]
+    t = np.union1d(times(), [k[0] for k in knots])
+    v = np.interp(t, *zip(*knots))
+    assert figures(run(write(tmp_path / "vref.dat", t, v)))["peak_rel_pct"] == pytest.approx(expected_pct, abs=1e-3)
+
+
+def test_peak_from_origin(tmp_path):
+    # an overshoot before --from is not counted
+    knots = [(0, 0), (10e-6, 0.7), (20e-6, 0.6), (150e-6, 0.6), (160e-6, 0.612), (170e-6, 0.6), (300e-6, 0.6)]
+    t = np.union1d(times(), [k[0] for k in knots])
+    v = np.interp(t, *zip(*knots))
+    got = figures(run(write(tmp_path / "vref.dat", t, v), "--from", "100e-6"))
+    assert got["peak_rel_pct"] == pytest.approx(2.0, abs=1e-3)
 
 
 def test_late_start(tmp_path):

@@ -1,39 +1,42 @@
 # visbgr
 
-A 0.6 V current-mode (Banba) bandgap reference for the sensor ADC of an industrial and
-automotive monitoring chip, on SKY130: VDD 1.62 to 1.98 V, -40 to 125 C, 5 pF of ADC
-reference input on VREF. Its headline is yield at low supply without trim. Its error
-amplifier is a two-stage Miller amplifier with a pfet_01v8_lvt input pair on taps at
-17/24 of VEB, and Ahuja compensation: Cc returns through a common-gate current buffer, so
-there is no right-half-plane zero and no nulling resistor to drift over corners. It powers
-up without overshoot, from any supply ramp and after a dip, and has a power-down input
-`en` that leaves it drawing under 4 nA at every corner. A 7-bit trim of the output level,
-`trim[6:0]`, scales R2 in 0.1 % steps, so that one trim at 27 C (two or three reads) brings
-VREF within 1 % of 0.6 V over temperature and supply (run G below, extracted core).
+visbgr is a 0.6 V current-mode (Banba) bandgap reference, an analog IP block for the sensor
+ADC of an industrial and automotive monitoring chip, on SKY130: VDD 1.62 to 1.98 V, -40 to
+125 C, 5 pF of ADC reference input on VREF. Its headline is yield at low supply without
+trim. Its error amplifier is a two-stage amplifier with a pfet_01v8_lvt input pair on taps
+at 17/24 of VEB and Ahuja compensation: Cc returns through a common-gate current buffer, so
+there is no right-half-plane zero and no nulling resistor to drift over corners. It has a
+power-down input `en` and a 7-bit trim of the output level, `trim[6:0]`, in 0.1 % steps.
+On the cases run it powers up without overshooting: 10 us, 1 us, 1 ms and 10 ms ramps to
+the supply ends, one 30 us dip of VDD to 0.5 V, and waking from power-down, each at the
+five corners on the nominal sample (Start-up and power-down, below). Other dips and short
+`en` pulses are not yet held: the design review measured 0.98 V at tt after VDD dips to
+1.1 V for 30 us, and 52 of 100 mismatch samples over 0.66 V after the benched dip at fs_hot
+(the design review's findings S5 to S7, open).
 
-The whole circuit is built as transistors, and the core (`bgr_core`), its power-down
-switches and trim included, is drawn by a klayout.db script, DRC and LVS clean, and extracted. Every
-locked row and every project row, the stretch rows aside, is met at the five corners on
-the extracted core with the start-up as a schematic, and a Python model of VREF built from block fits agrees with the
-transistors within 0.17 mV and its code map with the trim's within 0.10 step (run G). The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
-user guide: how the circuit works, its block diagram and ports, what changed from the
-published circuit, the electrical characteristics, how each figure is measured, the model
-and its estimates, and the curves. What is open is listed in `signoff/pending`, with
-reasons.
+```
+ VDD ──┬──────────┬──────────┬──────────────────────────────┬─────────────┐
+       M1         M2         M3    (bgr_mirror: pfet_01v8_lvt, │        bgr_startup
+ pg ───┴──────────┴──────────┴───┐  strong inversion, L = 40)  │  pulls pg down, 3 bias units,
+       │ na       │ nb       │    │                            │  while na < r (replica, I/12);
+   ┌───┤      ┌───┤   R2 + bgr_trim (trim[6:0])                │  lifts kick while the amp's
+   │  R1A_t ╪Ct  │  R1B_t ╪Ct│    └── out ◄── bgr_amp ◄───────┘  bias cell carries no current
+   Q1  ├─ ta  R0   ├─ tb    VSS              tb ─► (+)  pair on the taps, NMOS mirror load,
+   │  R1A_b   │  R1B_b                       ta ─► (−)  cascoded NMOS second stage; Cc from
+  VSS  │     Q2×8  │                                    out into a PMOS common-gate buffer;
+      VSS    VSS  VSS       (5 pF on VREF)              own beta-multiplier bias (kick)
+```
 
-## Ports
-
-| Block | Ports |
-|---|---|
-| `visbgr` | `vdd vss vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (`en` high = on; undriven, a keeper holds it low and the reference is off; `trim[6:0]` sets the output level, mid-code 64 untrimmed, undriven pins read low) |
-| `bgr_core` | `vdd vss out pg vref na kick bias hold en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
-| `bgr_mirror` | `vdd vddc pg na nb vref` (vddc is the switched rail; the n-wells stay on vdd) |
-| `bgr_amp` | `vdd vddc vss inp inn out kick bias en hold` (inp = tb, inn = ta) |
-| `bgr_res` | `vss na ta nb tb ne vref r2b` (r2b is R2's lower end, into the trim) |
-| `bgr_trim` | `vdd vss r2b trim6 trim5 trim4 trim3 trim2 trim1 trim0` |
-| `bgr_pnp` | `vss na ne` |
-| `bgr_power` | `vdd vss en pg vref kick vddc` |
-| `bgr_startup` | `vdd vss pg na kick bias st en` (st drives the core's hold) |
+The core (`bgr_core`: mirror, amplifier, resistors and taps, pnp array, trim and power-down
+switches) is drawn by a klayout.db script, DRC and LVS clean, and extracted; the start-up
+(`bgr_startup`) is a schematic. Every locked row and every project row, the stretch rows
+aside, is met at the five corners on the extracted core with the start-up as a schematic,
+and a Python model of VREF built from block fits agrees with the transistors within
+0.17 mV and its code map with the trim's within 0.10 step (run G). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is the user guide: how the circuit works, its ports,
+what changed from the published circuit, the electrical characteristics, how each figure is
+measured, the model and its estimates, and the curves. What is open is listed in
+`signoff/pending`, with reasons.
 
 ## Results
 
@@ -102,6 +105,20 @@ extracted layout and the start-up its schematic.
 | ff_hot | 74.57 deg | 73.03 deg | -1.54 deg |
 
 The same 668.57 fF in three capacitors was removed at every corner.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| `visbgr` | `vdd vss vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (`en` high = on; undriven, a keeper holds it low and the reference is off; `trim[6:0]` sets the output level, mid-code 64 untrimmed, undriven pins read low) |
+| `bgr_core` | `vdd vss out pg vref na kick bias hold en trim6 trim5 trim4 trim3 trim2 trim1 trim0` (out and pg are joined in `visbgr`; the loop bench breaks them apart) |
+| `bgr_mirror` | `vdd vddc pg na nb vref` (vddc is the switched rail; the n-wells stay on vdd) |
+| `bgr_amp` | `vdd vddc vss inp inn out kick bias en hold` (inp = tb, inn = ta) |
+| `bgr_res` | `vss na ta nb tb ne vref r2b` (r2b is R2's lower end, into the trim) |
+| `bgr_trim` | `vdd vss r2b trim6 trim5 trim4 trim3 trim2 trim1 trim0` |
+| `bgr_pnp` | `vss na ne` |
+| `bgr_power` | `vdd vss en pg vref kick vddc` |
+| `bgr_startup` | `vdd vss pg na kick bias st en` (st drives the core's hold) |
 
 ## Start-up and power-down
 
@@ -187,7 +204,7 @@ run G it read:
 
 ## Commands
 
-- `make` runs the main bench (dc) at the typical corner and prints VREF and the supply current.
+- `make` draws the core's GDS (`make gds`, about 2 s) and runs the main bench (dc) at the typical corner, which prints VREF and the supply current.
 - `make check` is what CI runs (`.ci/run` installs the Python packages first): the tests
   (`pytest`), `make layout`, then `signoff run` on every configuration in `signoff/`
   (`bgr_core.toml`, the drawn core; `visbgr.toml`, the whole circuit). It took 1085 s on 8 cores

@@ -338,8 +338,8 @@ window, the flicker noise sets what averaging can remove.
 | Figure | Bench | How |
 |---|---|---|
 | `dc.vref`, `dc.idd_ua` | dc | 10 us supply ramp, VREF and supply current averaged over 250 to 300 us |
-| `yield.vref`, `in5pct`, `in3pct`, `settle_us` | yield | The start-up transient, one mismatch sample a run. The final value is the mean of the last 20 us. in5pct is 1 when it is within 30 mV of 0.6 V, in3pct when within 18 mV. |
-| `startup.settle_us` | startup | A 10 us ramp to the supply and a 300 us run. The final value is the time-weighted mean of the last 20 us, and the figure is the last time VREF is more than 1 % from it, interpolated between samples. It reads the run's length when the final value is more than 30 mV from 0.6 V. |
+| `yield.vref`, `in5pct`, `in3pct`, `settle_us` | yield | The start-up transient, one mismatch sample a run. The final value is the mean of the last 20 us. in5pct is 1 when it is within 30 mV of 0.6 V, in3pct when within 18 mV; settle_us as for startup, against the sample's own final value. |
+| `startup.settle_us` | startup | A 10 us ramp to the supply and a 300 us run. The final value is the time-weighted mean of the last 20 us, and the figure is the last time VREF is more than 1 % from it, interpolated between samples. It reads the run's length when the final value lies under 0.3 V (the core at under half its current) or over 0.9 V, where the start-up has not brought the core to its operating point; an untrimmed sample's offset is neither. |
 | `startup.vref_peak`, `idd_peak_ua` | startup | the highest VREF and supply current of the 10 us ramp's run |
 | `startup.bias_lead_us` | startup | the release (st's last fall through VDD/2) less the time the bias cell's PMOS copy (`bias`) first rises through VDD/2 |
 | `startup.cg_drop_mv` | startup | for each common-gate device of the buffer, its settled VSG (mean of the last 20 us) less its lowest VSG from the release on; the larger of the two |

@@ -14,7 +14,12 @@ channels (review findings R18 to R20): `signoff run signoff/bgr_core.toml --only
 from the start-up and power-down work: hand ngspice runs and `signoff sim ... --schematic`
 at the corners named, on the working copies before commits 3fe965e and 016298d, and notes 25 and 26
 from `signoff sim signoff/visbgr.toml yield --samples 100` and `rampdip` on the extracted core. Note 24
-comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad802d.
+comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad802d. Notes 29 to 39
+come from a first cut of the supply-dip work (the design review's S5 to S7), which is not
+landed: `signoff sim` of its dips, peaks, modes and standby benches (with `--schematic`
+where a note says schematic, otherwise on the extracted core) and hand ngspice runs of
+their decks, on working copies after commit 79fa3c7. Its sign-off run failed rows that this
+commit meets (note 40), so the circuit of these notes is not the one in `cells/`.
 
 ## 1. The first cut oscillated at power-up
 - **Failed:** the dc bench at tt read VREF = 1.595 V and 59 uA; the trace swung between 0.8
@@ -352,3 +357,129 @@ comes from `signoff run signoff/bgr_core.toml` on the layout before commit 5ad80
   fs_hot and ff (model bench on the schematic, hand runs). The mirror is still fitted at
   the tt branch current, about 12 % under its current at 125 C, which is most of what is
   left at fs_hot.
+
+## 29. A partial dip wound the loop up
+- **Failed:** VDD to 1.1 V for 30 us at tt peaked at 0.952 V, and 0.962 V with 0.1 us edges
+  (dips bench on the previous design, schematic, `signoff sim --schematic`).
+- **Cause:** the design review's S5. M1 lost its headroom, the amplifier drove pg to vss
+  and its first stage wound up; when VDD returned the mirror ran at full VSG until the
+  second stage slewed pg back. The headroom flag h saw the dip but gated only the pull-down.
+- **Fix:** the first stage is held firmly (o1 joined to d1) while h is high: holdh, from
+  the start-up, drives a second hold switch in the amplifier, an lvt device of W/L = 2/0.5
+  beside the start-up's own 0.42/1 one, drawn in the core. h rises only to na (about 0.46 V
+  at fs, 125 C), so an lvt device reads it. A second headroom device on VREF (xh3) watches
+  M3, which loses its headroom first at 125 C. The family then peaks at 0.64 V at most at
+  four corners; at ss_cold the 0.9 V dip still reaches 0.90 V (note 39).
+
+## 30. The valid flag's delay ran out early after a dip
+- **Failed:** ok rose 3 us after VDD returned from a 1.1 V dip at ff_cold, while VREF still
+  sat 8 % low.
+- **Cause:** the delay's sink was a copy of the bias cell's NMOS side (kick), and the
+  wake-up lifts kick far above its operating level while the cell restarts after a dip.
+- **Fix:** the sink is Iw/8 (two 0.5/20 NMOS in series on wn), which restarts slowly after
+  a dip, so the delay only grows. A first cut of the sink at W = 0.42, L = 20 stopped every
+  ss bench at its operating point (the model bin does not converge there); W = 0.5 does.
+
+## 31. A supply-step detector for ok did not work
+- **Failed:** on the 1.45 V dips VREF leaves its 1 % band for 1.3 to 8 us while the core
+  keeps its headroom, so ok stays high (dips bench).
+- **Tried:** a node held at VDD by a weak pull-up and coupled to VDD by a MIM, read by an
+  lvt PMOS to reset the delay on a fast drop. The MIM made the node follow VDD, so a drop
+  never opened the reader, and the reader's leakage at fs, 125 C held ok low for good.
+- **Left open:** the row dips_ok_wrong, in signoff/pending with its figures. The error is
+  the loop's own answer to a 0.17 to 0.53 V step in 1 us.
+
+## 32. st held high in power-down drew 140 nA
+- **Failed:** with st pulled to VDD while en was low (to keep the start-up in its unreleased
+  state), the standby bench read 140 nA at ss_cold and 440 nA at ff_cold and fs_hot.
+- **Cause:** st's pull-ups run from vs, which the header cuts: with st at VDD they conduct
+  backwards into vs and on through the weak-current string.
+- **Fix:** st is held at vss in power-down, as before. The bias flag, pulled low by en as
+  well, now sits in st's NAND, so st rises as soon as en returns and stays up until the
+  bias cell runs again.
+
+## 33. The bias flag read a running cell after en returned
+- **Failed:** waking after 100 us of power-down at tt peaked at 0.644 V; the bias flag was
+  high 0.5 us after en rose, with kick still at 0.1 V.
+- **Cause:** pb is pulled to vddc only while en is low, and vddc sags in power-down, so
+  when the header returns the cell's PMOS side conducts at once, and the flag reads only
+  that side.
+- **Fix:** the flag also needs the NMOS side: kbn, read by an lvt device of the cell's own
+  W/L on kick, holds the flag low until that side carries about a tenth of its current.
+  Waking then peaked at 0.625 V (hand run, tt).
+
+## 34. Short en pulses released the core at once
+- **Failed:** en low for 20 ns at fs_hot peaked at 0.675 V (hand run, 10 ns steps).
+- **Cause:** a pulse that short stops the bias cell and pulls VREF down, but na barely
+  moves, so the comparator stays released and the core restarts as soon as the bias flag
+  returns, on a collapsed VREF and a raised pg.
+- **Fix:** en reaches the core through enc, which falls with en at once and rises about
+  7 us after it, so every low pulse stops the core long enough for the whole start-up
+  sequence. ok still falls with en itself. A first cut held the delay on a PMOS capacitor
+  to VDD, whose reset drew 184 uA from the supply at ff_cold; the capacitor is a MIM to
+  vss.
+
+## 35. Slow supply ramps made st chatter
+- **Failed:** with h in st's NAND, st toggled 181 times and hn 516 times on the 10 ms ramp
+  at tt, and the 200 us brown-out at fs_hot peaked at 0.663 V.
+- **Cause:** the headroom stop regulates pg by switching the pull-down on and off while
+  VDD is low, and st followed it, so the release and the hold toggled with it.
+- **Fix:** h drives the firm hold (holdh) and the valid flag, not st; a hysteresis of
+  five times the headroom device's width while held was tried first and removed.
+
+## 36. A weaker pin inverter in the trim broke the undriven-pin default
+- **Failed:** with the trim's pin inverters' PMOS lengthened to L = 2, 4 or 8 (to cut the
+  current that a 0.1 us supply edge draws into the shunts' gates, about 40 uA), the
+  undriven pins read 4.8 to 8.2 V summed at ss_cold and ff_cold (standby bench).
+- **Cause:** an undriven pin rides up with VDD through the inverter's gate before the
+  weak PMOS can raise tb and turn the keeper on.
+- **Fix:** none kept: the inverters stay at L = 0.5, and the supply current of the 0 V dips
+  with 0.1 us edges stays in signoff/pending.
+
+## 37. Minimum-length gates leaked 8 nA each at fs, 125 C
+- **Failed:** the first valid-flag and en-delay logic read 15.9 nA in standby at fs_hot,
+  over the 10 nA off level.
+- **Cause:** the two NOR gates' devices at L = 0.15: each stack leaked 8 nA at 125 C.
+- **Fix:** L = 0.5; standby at fs_hot reads 3.1 nA again.
+
+## 38. Coarse time steps showed false overshoot
+- **Failed:** the peaks bench at 0.5 us steps read 18.6 % over the settled VREF after a
+  20 ns en pulse on one tt sample, and up to 60 % at ff_cold.
+- **Cause:** numerical: ngspice's default truncation error let the step run past the
+  start-up's fast nodes. The same sample with 10 ns steps reads 5.5 %.
+- **Fix:** trtol = 1 in the peaks, dips and modes benches, which reads 5.42 % on that
+  sample at about the same run time.
+
+## 39. A firm hold driven by the start-up gave the operating point a second solution
+- **Failed:** with one hold switch, an lvt device of W/L = 2/0.5 driven by st OR h, the
+  psrr and noise benches' operating point at tt (schematic) settled with the core off:
+  VREF 0.021 V, pg at 1.19 V, the start-up's pull-down conducting. At W/L = 1/0.5 the loop,
+  psrr and noise benches did the same at ff_hot.
+- **Cause:** with o1 joined to d1 that firmly, the held second stage sourced as much
+  current into pg as the three-unit pull-down sank, so the start-up's state with the core
+  off balanced at DC.
+- **Tried:** the firm switch driven by h OR the bias flag's loss, so that it also holds in
+  a deep dip where h cannot rise: the loop bench's operating point failed at fs_hot and
+  ff_cold.
+- **Fix:** two switches: the start-up's 0.42/1 one on st, as before, and the firm one on h
+  alone. The operating points are the bandgap's again (tests/test_zero_state.py and the
+  loop, psrr and noise benches at the five corners). Left open: at ss_cold the 0.9 V dip
+  for 1 us, where h cannot rise, peaks at 0.90 V, against 0.64 V with the single firm
+  switch (dips_peak in signoff/pending).
+
+## 40. The first cut of the dip fix broke operating points and overran CI
+- **Failed:** `.ci/run` on a clean clone of that working copy (with the fixes of notes 29 to
+  39) failed 25 of the visbgr configuration's 71 spec items, among them: the drift bench's
+  operating point at 2 of 5 corners (ff_cold the first), the model bench at every corner
+  (its amplifier decks lacked the new port), the trim search (at most 2 of 20 samples a
+  corner within 1 %, four of tt's 20 read in the zero-current state), the rampdip dip at
+  ff_cold (0.674 V), the peaks bench at code 127 at ss_cold (17.5 % over the settled VREF)
+  and the rows that notes 31, 36 and 39 leave open; its spec check alone took 1505 s
+  against CI's 20 minutes.
+- **Cause:** the start-up's new logic gave ngspice's operating-point search more states to
+  fall into (on the offset bench's operating point at tt, gmin and source stepping gave up
+  eight times before the transient fallback found the bandgap's state), and the seeded peaks
+  bench, 150 samples at about 20 s each with trtol = 1, about doubled the spec check's time
+  (739 s in the last green run).
+- **Left open:** the dip fix is not landed; S5 to S7 stay open in the design review with
+  these notes, and the next attempt starts from them.
