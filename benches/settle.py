@@ -101,7 +101,8 @@ def main(argv):
         print(f"in5pct = {int(abs(final - VREF_TARGET) <= REACHED)}")
         print(f"in3pct = {int(abs(final - VREF_TARGET) <= WITHIN_3PCT)}")
     print(f"settle_us = {settle_time(t, v, final, origin) * 1e6:.4g}")
-    print(f"peak_rel_pct = {peak_over_final(t, v, final, origin):.4g}")
+    if PARKED <= final <= RUNAWAY:
+        print(f"peak_rel_pct = {peak_over_final(t, v, final, origin):.4g}")
     return 0
 
 

@@ -83,12 +83,14 @@ def test_flat_zero_reports_run_length(tmp_path):
     assert (got["in5pct"], got["in3pct"]) == (0, 0)
 
 
-def test_parked_low_reports_run_length(tmp_path):
+@pytest.mark.parametrize("level", [0.18, 0.26])
+def test_parked_low_reports_run_length(tmp_path, level):
     t = times()
-    got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.18, t)), "--levels"))
-    assert got["vref"] == pytest.approx(0.18, abs=1e-6)
+    got = figures(run(write(tmp_path / "vref.dat", t, first_order(level, t)), "--levels"))
+    assert got["vref"] == pytest.approx(level, abs=1e-6)
     assert got["settle_us"] == pytest.approx(300)
     assert got["in5pct"] == 0
+    assert "peak_rel_pct" not in got      # a parked trace has no value of its own to peak over
 
 
 # The parked-state guard tells the dead zone from an untrimmed offset.
@@ -98,12 +100,6 @@ def test_settles_high_sample(tmp_path):
     got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.63, t)), "--levels"))
     assert got["settle_us"] == pytest.approx(T_1PCT * 1e6, rel=0.02)
     assert got["in5pct"] == 0
-
-
-def test_parked_sample_reports_run_length(tmp_path):
-    t = times()
-    got = figures(run(write(tmp_path / "vref.dat", t, first_order(0.26, t)), "--levels"))
-    assert got["settle_us"] == pytest.approx(300)
 
 
 def test_runaway_reports_run_length(tmp_path):

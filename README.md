@@ -10,7 +10,8 @@ power-down input `en` and a 7-bit trim of the output level, `trim[6:0]`, in 0.1 
 On the cases run it powers up without overshooting: 10 us, 1 us, 1 ms and 10 ms ramps to
 the supply ends, one 30 us dip of VDD to 0.5 V, and waking from power-down, each at the
 five corners on the nominal sample (Start-up and power-down, below). Other dips and short
-`en` pulses are not yet held: the design review measured 0.98 V at tt after VDD dips to
+`en` pulses are not yet held: the design review measured, on the extracted core with the
+start-up schematic, 0.98 V at tt after VDD dips to
 1.1 V for 30 us, and 52 of 100 mismatch samples over 0.66 V after the benched dip at fs_hot
 (the design review's findings S5 to S7, open).
 
