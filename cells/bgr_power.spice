@@ -5,7 +5,7 @@
 xin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * keeper: an undriven en stays low, so the reference stays off
-* L = 8: at most 5 to 6 uA for a driver to overcome, nothing once en is high
+* L = 8: a weak pull-down, nothing once en is high
 xek en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * header: the mirror and the amplifier run from vddc

@@ -53,7 +53,7 @@ xi0n tb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xi0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * keepers: an undriven pin stays low
-* L = 8, as en's keeper: 5 to 6 uA for a driver to overcome, nothing once the pin is high
+* L = 8, as en's keeper: a weak pull-down, nothing once the pin is high
 xk6 trim6 tb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk5 trim5 tb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4 trim4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

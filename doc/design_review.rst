@@ -254,3 +254,9 @@ status is that of the last signoff run named in the README.
      - Not changed: signoff keeps no schematic name inside a drawn cell, so the common-gate figure, which needs the buffer's nodes, is taken on the extracted core alone; the deck says so.
      - signoff sim of the startup bench without --schematic; with it the bench stops at the missing vectors.
      - Closed, with the reason
+   * - R37
+     - The documents showed the 0.5 % trim goal met on the model, which holds each device's error constant over temperature.
+     - Low
+     - Documents corrected; the goal stands missed.
+     - trim_search: 18 of 20 at each yield corner (run G).
+     - Closed

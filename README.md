@@ -54,7 +54,7 @@ bench in the same run, from block fits at each corner; its yield figures are est
 |---|---|---|---|---|
 | Yield, VREF within 5 % of 0.6 V, untrimmed | 1.62 V, -40 and 125 C, 100 mismatch samples at each of tt, ss_cold, fs_hot, ff_hot (model: 5000) | 1.00 in every group | 0.999 to 1.000 | ≥ 0.95 |
 | VREF within 1 % of 0.6 V after the trim at 27 C | -40 to 125 C, 1.62 and 1.98 V; 20 trimmed samples at each yield corner (model: 5000 dies at each of 5 corners) | 20 of 20 in every group | 1.000 | ≥ 19 of 20, ≥ 0.99 (project) |
-| VREF within 0.5 % after the trim | as above | 18 of 20 in every group | 0.969 (fs_hot) | ≥ 0.95 (model, project goal) |
+| VREF within 0.5 % after the trim | as above | 18 of 20 in every group | 0.969 (fs_hot), an estimate that the transistors do not bear out | ≥ 0.95 (project goal), missed on transistors (18 of 20) |
 | Same dies trimmed by R0 alone, within 1 % and 0.5 % | as above, model only | | 0.912, 0.512 (ss_cold) | for comparison |
 | Phase margin | 5 corners, 5 pF on VREF | 70.9 deg (ff_cold), flattered by the MIM overlap; without it: 68.9 deg (ff_cold) | | ≥ 55 deg |
 | Start-up, 10 us ramp to 1.62 V | 5 corners, to within 1 % | 66.2 us (ss_cold) | | ≤ 100 us |

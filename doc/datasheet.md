@@ -175,8 +175,8 @@ slowly: a pulse low of 1 us or 10 us, `en` rising during the supply ramp, `en` l
 supply dip, and `en` ramped up or down over 1 ms each end fully on or fully off, with no
 state in between and no supply current above 37 uA on the way. After `en` rises, VREF is
 within 1 % by 100 us (58 us at the slowest corner). Left undriven, `en` is held low by a
-keeper (0.42/8 nfet, at most 5 to 6 uA for your driver to overcome while it switches), so
-the reference stays off.
+keeper (0.42/8 nfet, which your driver must overcome while it switches; its current is
+largest at the fast, cold corner at high supply), so the reference stays off.
 
 Supply ripple between 100 kHz and 1 MHz reaches VREF with only 19 to 21 dB of rejection,
 because the loop has no gain left there and R2 with the 5 pF load filters only above about
@@ -223,9 +223,9 @@ read 96 to 98 % on the same seeds; the trim below removes this spread.
 ## Trim
 
 Untrimmed, VREF spreads by a sigma of 7 to 8 mV, almost all of it the amplifier's offset
-times the offset gain. That error is constant over temperature, so it is removed by one
-trim at 27 C that scales R2. `trim[6:0]` adds a binary resistance below R2's fixed part,
-in steps of about 0.1 % of VREF (0.6 mV). Code 64 (`trim6` high, the rest low) is the
+times the offset gain. Most of that error is removed by one trim at 27 C that scales R2.
+Part of it changes with temperature and stays as drift. `trim[6:0]` adds a binary
+resistance below R2's fixed part, in steps of about 0.1 % of VREF (0.6 mV). Code 64 (`trim6` high, the rest low) is the
 untrimmed level, code 0 is about 6.3 % lower and code 127 about 6.2 % higher.
 
 Each of the seven segments is shorted by an nfet (W = 100 um, L = 0.15 um) while its bit
@@ -287,8 +287,13 @@ to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 | ff_cold | 100.0 % | 97.8 % | 0.68 % | 94.2 % | 55.3 % |
 | ff_hot | 100.0 % | 97.8 % | 0.68 % | 94.2 % | 55.3 % |
 
+The model holds each device's error constant over temperature, so its within-0.5 % estimates
+are optimistic. On transistors, 18 of 20 samples are within 0.5 % (Trimmed accuracy on
+transistors).
+
 After the R2 trim, what is left is the tap ratios' mismatch (an error in proportion to VEB),
-the supply sensitivity (53.0 dB at DC at fs, 125 C) and the resolution of one step.
+the VEB mismatch of the pnp pair, which changes with temperature, the supply sensitivity
+(53.0 dB at DC at fs, 125 C) and the resolution of one step.
 
 ### Trimmed accuracy on transistors
 
