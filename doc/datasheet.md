@@ -225,8 +225,9 @@ read 96 to 98 % on the same seeds; the trim below removes this spread.
 Untrimmed, VREF spreads by a sigma of 7 to 8 mV, almost all of it the amplifier's offset
 times the offset gain. Most of that error is removed by one trim at 27 C that scales R2.
 Part of it changes with temperature and stays as drift. `trim[6:0]` adds a binary
-resistance below R2's fixed part, in steps of about 0.1 % of VREF (0.6 mV). Code 64 (`trim6` high, the rest low) is the
-untrimmed level, code 0 is about 6.3 % lower and code 127 about 6.2 % higher.
+resistance below R2's fixed part, in steps of about 0.1 % of VREF (0.6 mV). Code 64
+(`trim6` high, the rest low) is the untrimmed level, code 0 is about 6.3 % lower and code
+127 about 6.2 % higher.
 
 Each of the seven segments is shorted by an nfet (W = 100 um, L = 0.15 um) while its bit
 is low. The switches sit at the bottom of R2, so each has its full gate drive and carries
@@ -289,7 +290,7 @@ to 125 C at 1.62 and 1.98 V. The R0 trim is continuous, without steps.
 
 The model holds each device's error constant over temperature, so its within-0.5 % estimates
 are optimistic. On transistors, 18 of 20 samples are within 0.5 % (Trimmed accuracy on
-transistors).
+transistors; trim-search bench of run G, extracted core, start-up schematic).
 
 After the R2 trim, what is left is the tap ratios' mismatch (an error in proportion to VEB),
 the VEB mismatch of the pnp pair, which changes with temperature, the supply sensitivity
